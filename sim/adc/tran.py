@@ -1,0 +1,128 @@
+# ==============================================================================
+# tran.py  Whole converter in two ngspice runs side by side
+# ==============================================================================
+"""Command bench of the adc figures: two runs of five inputs each, one figure set."""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import conversion  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+# Code centres from -90% to +90% of full scale, odd and even codes, split so
+# that each run spans the whole range.
+CODES  = [51, 153, 256, 358, 460, 563, 665, 767, 870, 972]
+HALVES = [CODES[0::2], CODES[1::2]]
+
+# Each run shifts the threshold of the preamp's inp device, +10 mV in one and
+# -10 mV in the other, through calibration and conversion alike. Without a
+# real offset to trim, a miswired trim bus would still end at word 31 and
+# convert as well as a good one.
+OFFSET_DEVICE = "@m.xdut.xcmp.xpre.xm1.msky130_fd_pr__nfet_01v8[delvto]"
+OFFSETS_V     = [0.010, -0.010]
+
+PARENTS = ["build/logic/sar_ctrl.spice", "design/pamsac.spice"]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def deck_text(codes, header, netlist, offset):
+    stimulus = (ROOT / "sim/adc/tran.spi").read_text().splitlines()
+    if "set num_threads=1" not in stimulus:
+        raise conversion.MeasureError("tran.spi has no control block to shift the offset in")
+    at = stimulus.index("set num_threads=1") + 1
+    stimulus[at:at] = [f"let shifted = {OFFSET_DEVICE} + {offset}",
+                       f"alter {OFFSET_DEVICE} = $&shifted"]
+    lines = [f"* PAMSAC whole converter, codes {' '.join(map(str, codes))}",
+             f".include {header}", f".include {netlist}"]
+    for parent in PARENTS:
+        path = ROOT / parent
+        if not path.is_file():
+            raise conversion.MeasureError(f"{parent} is missing; run make logic first")
+        lines.append(f".include {path}")
+    lines += [f".param code{index} = {code}" for index, code in enumerate(codes)]
+    return "\n".join(lines + stimulus[1:]) + "\n"
+
+
+def simulate(run_dir, header, netlist):
+    """Starts both runs, waits for both, and returns their folders."""
+    folders, processes = [], []
+    for index, (codes, offset) in enumerate(zip(HALVES, OFFSETS_V)):
+        folder = pathlib.Path(run_dir) / f"run{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(deck_text(codes, header, netlist, offset))
+        log = open(folder / "run.log", "w")
+        processes.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                           stdout=log, stderr=subprocess.STDOUT), log))
+        folders.append(folder)
+    failed = []
+    for (process, log), folder in zip(processes, folders):
+        if process.wait() != 0:
+            failed.append(folder.name)
+        log.close()
+    for folder in folders:
+        text = (folder / "run.log").read_text(errors="replace")
+        if any(line.lstrip().startswith("Error") for line in text.splitlines()):
+            failed.append(f"{folder.name} (error in log)")
+    if failed:
+        raise conversion.MeasureError(f"ngspice failed in {', '.join(failed)}")
+    return folders
+
+
+# ------------------------------------------------------------------------------
+# Figures of both runs
+# ------------------------------------------------------------------------------
+def combine(results, vref):
+    """One figure set from the figures, codes and inputs of each run."""
+    figures = [result[0] for result in results]
+    codes = np.concatenate([result[1] for result in results])
+    inputs = np.concatenate([result[2] for result in results])
+    gain, dc_error, residual = conversion.fit_gain(codes, inputs)
+    trims = [figure["trim_code"] for figure in figures]
+    start = np.cumsum([0] + [result[1].size for result in results])
+    offsets = [float(np.mean(residual[first:last])) for first, last in zip(start[:-1], start[1:])]
+    return {
+        "cal_time_us":   max(figure["cal_time_us"] for figure in figures),
+        "dc_error_lsb":  dc_error,
+        "early_codes":   sum(figure["early_codes"] for figure in figures),
+        "idd_ua":        float(np.mean([figure["idd_ua"] for figure in figures])),
+        "iref_ua":       float(np.mean([figure["iref_ua"] for figure in figures])),
+        "trim_code":     max(trims, key=lambda word: abs(word - 31.5)),
+        "trim_spread":   max(trims) - min(trims),
+        "offset_lsb":    max(offsets, key=abs),
+        "gain":          gain,
+        "range_v":       vref * 511 / 512 / gain,
+        "conversions":   int(codes.size),
+    }, codes, inputs
+
+
+def main():
+    run_dir = os.environ["SIGNOFF_DIR"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    try:
+        folders = simulate(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        results = []
+        for folder in folders:
+            time, traces = conversion.read_raw(str(folder / "adc.raw"), conversion.TRACES)
+            results.append(conversion.convert_records(time, traces, vdd, vref))
+        figures, codes, inputs = combine(results, vref)
+    except (conversion.MeasureError, KeyError, OSError) as error:
+        print(f"adc bench failed: {error}", file=sys.stderr)
+        return 1
+    for code, x in sorted(zip(codes, inputs), key=lambda pair: pair[1]):
+        print(f"# input {x:9.2f} LSB  code {code:4d}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

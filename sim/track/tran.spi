@@ -1,0 +1,79 @@
+* PAMSAC track bench, sampled error of a near-Nyquist tone
+* ==============================================================================
+* tran.spi  Sample switches on the DAC load, -1 dBFS tone
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+* The tone sits on bin 2039 of 4096 at 1 MS/s. Its samples walk the sine's
+* phase by 18/4096 per conversion, so 228 conversions visit every phase once
+* and the third and fifth harmonics fall one and two cycles away from the
+* fundamental in the fit.
+.param tone_frequency    = 497.802734375e3
+.param tone_vpp          = 1.6
+.param step_vpp          = 1.8
+.param samples           = 228
+.param conversion_cycles = 14
+.param track_cycles      = 3
+.param conversion        = {conversion_cycles/fclk}
+.param track             = {track_cycles/fclk}
+.param track_start       = 10n
+.param tone_start        = {2*conversion}
+.param stop              = {(samples+2)*conversion}
+
+* supplies
+vvdd   vdd    0      {vdd}
+vvref  vrefs  0      {vref}
+rref   vrefs  vref   {rref}
+
+* inputs, a full-scale step over two conversions, then the tone
+vstepp stepp  0      pwl(0 {vcm+step_vpp/4} {conversion} {vcm+step_vpp/4} {conversion+tedge} {vcm-step_vpp/4}
++                        {tone_start} {vcm-step_vpp/4} {tone_start+tedge} {vcm})
+vstepn stepn  0      pwl(0 {vcm-step_vpp/4} {conversion} {vcm-step_vpp/4} {conversion+tedge} {vcm+step_vpp/4}
++                        {tone_start} {vcm+step_vpp/4} {tone_start+tedge} {vcm})
+vtonep srcp   stepp  sin(0 {tone_vpp/4} {tone_frequency} {tone_start})
+vtonen srcn   stepn  sin(0 {-tone_vpp/4} {tone_frequency} {tone_start})
+rinp   srcp   inp    {rin}
+rinn   srcn   inn    {rin}
+
+* track enable, three clock cycles in every conversion
+vtrack tracks 0      pulse(0 {vdd} {track_start} {tedge} {tedge} {track-tedge} {conversion})
+rtrack tracks trackr {rclk}
+xtrack trackr 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xswp   inp  topp en vdd 0     sample_switch
+xswn   inn  topn en vdd 0     sample_switch
+xcalp  topp vref 0  vdd 0     cal_switch
+xcaln  topn vref 0  vdd 0     cal_switch
+
+* arrays, bottom plates held at their reset levels
+xdacp  topp bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0 blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref 0 cap_dac
+xdacn  topn bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0 bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref 0 cap_dac
+xdrvp  0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
++      bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0 blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref 0 dac_driver
+xdrvn  0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
++      bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0 bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref 0 dac_driver
+
+* comparator input stand-in, two 4/0.5 gates per side with the channel at ground
+xloadp1 0 topp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadp2 0 topp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn1 0 topn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn2 0 topn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Analysis
+* ------------------------------------------------------------------------------
+.options reltol=1e-4 method=gear
+.tran 1n {stop} 0 20n
+.save v(topp) v(topn) v(en) v(srcp) v(srcn)
+
+.control
+run
+set filetype=binary
+write track.raw v(topp) v(topn) v(en) v(srcp) v(srcn)
+.endc
+.end

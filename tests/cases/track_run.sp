@@ -1,0 +1,5 @@
+* track bench parameters for the post-processing tests
+.param vref=0.9
+.param tone_frequency    = 497.802734375e3
+.param tone_vpp          = 1.6
+.param samples           = 228

@@ -1,0 +1,201 @@
+# ==============================================================================
+# test_track.py  Tests of the track bench post-processing
+# ==============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "sim" / "track"))
+
+import tran  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Synthetic bench
+# ------------------------------------------------------------------------------
+FREQUENCY   = 497.802734375e3
+AMPLITUDE   = 0.8
+CONVERSION  = 1e-6
+TRACK_START = 10e-9
+TRACK_END   = 224e-9
+SAMPLES     = 228
+SUPPLY      = 1.8
+PARAMETERS  = {"tone_frequency": FREQUENCY, "tone_vpp": 2 * AMPLITUDE, "samples": SAMPLES, "vref": 0.9}
+
+
+def source(time):
+    """Differential ideal input: full-scale step over two conversions, then the tone."""
+    tone_start = 2 * CONVERSION
+    step = np.where(time < CONVERSION, 0.9, -0.9)
+    tone = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (time - tone_start))
+    return np.where(time < tone_start, step, tone)
+
+
+def bench(gain=0.0, third=0.0, fifth=0.0, offset=0.0, tracking=0.0, swap=False):
+    """Waveforms of the track bench with a held value of known error."""
+    points, enable, held, ideal = [], [], [], []
+    for conversion in range(SAMPLES + 2):
+        base = conversion * CONVERSION
+        edge = base + TRACK_END
+        if conversion < 2:
+            value = source(np.array([edge]))[0] + tracking
+        else:
+            phase = 2 * np.pi * FREQUENCY * (edge - 2 * CONVERSION)
+            value = (AMPLITUDE * (1 + gain) * np.sin(phase) + third * np.sin(3 * phase)
+                     + fifth * np.sin(5 * phase) + offset)
+        previous = held[-1] if held else 0.0
+        lag = tracking if conversion < 2 else 0.0
+        end = source(np.array([edge - 3e-9]))[0] + lag
+        for time, level, top in ((base, 0.0, previous),
+                                 (base + TRACK_START - 0.5e-9, 0.0, previous),
+                                 (base + TRACK_START + 0.5e-9, SUPPLY, None),
+                                 (edge - 3e-9, SUPPLY, end),
+                                 (edge - 0.5e-9, SUPPLY, end),
+                                 (edge, SUPPLY / 2, value),
+                                 (edge + 0.5e-9, 0.0, value),
+                                 (base + CONVERSION - 1e-9, 0.0, value)):
+            points.append(time)
+            enable.append(level)
+            held.append(source(np.array([time]))[0] if top is None else top)
+    time = np.array(points)
+    ideal = source(time)
+    held = np.array(held)
+    if swap:
+        held = -held
+    waves = {
+        "v(en)": np.array(enable),
+        "v(topp)": 0.9 + held / 2,
+        "v(topn)": 0.9 - held / 2,
+        "v(srcp)": 0.9 + ideal / 2,
+        "v(srcn)": 0.9 - ideal / 2,
+    }
+    return time, waves
+
+
+def write_raw(path, time, waves):
+    """Binary raw file in the layout ngspice writes."""
+    names = list(waves)
+    header = ["Title: track bench test case", "Date: none", "Command: ngspice-45", "Plotname: Transient Analysis",
+              "Flags: real", f"No. Variables: {len(names) + 1}", f"No. Points: {time.size}",
+              "Variables:", "\t0\ttime\ttime"]
+    header += [f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names)]
+    header.append("Binary:")
+    rows = np.column_stack([time] + [waves[name] for name in names]).astype("<f8")
+    pathlib.Path(path).write_bytes(("\n".join(header) + "\n").encode() + rows.tobytes())
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+def test_fit_known_tone():
+    instants = np.arange(SAMPLES) * CONVERSION
+    phase = 2 * np.pi * FREQUENCY * instants
+    values = 0.5 * np.sin(phase + 0.3) + 1e-3 * np.sin(3 * phase) + 0.02
+    phasor, offset, residual = tran.fit_tone(instants, values, FREQUENCY)
+    assert abs(phasor) == pytest.approx(0.5, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.3, abs=1e-3)
+    assert offset == pytest.approx(0.02, abs=1e-4)
+    assert np.sqrt(np.mean(residual ** 2)) == pytest.approx(1e-3 / np.sqrt(2), rel=0.05)
+
+
+def test_fit_needs_samples():
+    with pytest.raises(tran.BenchError):
+        tran.fit_tone([0.0, 1e-6, 2e-6], [0.0, 0.1, 0.2], FREQUENCY)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def test_ideal_sampler():
+    figures = tran.track_figures(*bench(), PARAMETERS)
+    assert abs(figures["gain_error_pct"]) < 0.01
+    assert figures["harm_mv"] < 0.005
+    assert figures["settle_lsb"] < 0.01
+
+
+@pytest.mark.parametrize("gain", [0.015, -0.015])
+def test_gain_sign(gain):
+    figures = tran.track_figures(*bench(gain=gain), PARAMETERS)
+    assert figures["gain_error_pct"] == pytest.approx(100 * gain, abs=0.01)
+
+
+def test_harmonics_known():
+    third, fifth = 0.3e-3, 0.1e-3
+    figures = tran.track_figures(*bench(third=third, fifth=fifth), PARAMETERS)
+    expected = 1e3 * np.sqrt((third ** 2 + fifth ** 2) / 2)
+    assert figures["harm_mv"] == pytest.approx(expected, rel=0.05)
+
+
+def test_harmonics_scale():
+    single = tran.track_figures(*bench(third=0.2e-3), PARAMETERS)["harm_mv"]
+    double = tran.track_figures(*bench(third=0.4e-3), PARAMETERS)["harm_mv"]
+    assert double / single == pytest.approx(2, rel=0.02)
+
+
+def test_offset_is_not_harmonic():
+    figures = tran.track_figures(*bench(offset=5e-3), PARAMETERS)
+    assert figures["harm_mv"] < 0.005
+
+
+def test_swapped_sides():
+    figures = tran.track_figures(*bench(swap=True), PARAMETERS)
+    assert figures["gain_error_pct"] == pytest.approx(-200, abs=0.1)
+
+
+def test_settle_known():
+    lsb = 1.8 / 1024
+    figures = tran.track_figures(*bench(tracking=-0.25 * lsb), PARAMETERS)
+    assert figures["settle_lsb"] == pytest.approx(0.25, rel=0.01)
+
+
+def test_missing_conversions():
+    time, waves = bench()
+    keep = time < 100e-6
+    with pytest.raises(tran.BenchError):
+        tran.track_figures(time[keep], {name: wave[keep] for name, wave in waves.items()}, PARAMETERS)
+
+
+def test_wrong_tone():
+    time, waves = bench()
+    waves["v(srcp)"] = 0.9 + (waves["v(srcp)"] - 0.9) / 2
+    waves["v(srcn)"] = 0.9 + (waves["v(srcn)"] - 0.9) / 2
+    with pytest.raises(tran.BenchError):
+        tran.track_figures(time, waves, PARAMETERS)
+
+
+def test_enable_stuck():
+    time, waves = bench()
+    waves["v(en)"] = np.zeros_like(time)
+    with pytest.raises(tran.BenchError):
+        tran.track_figures(time, waves, PARAMETERS)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+def test_raw_round_trip(tmp_path, capsys):
+    path = tmp_path / "track.raw"
+    write_raw(path, *bench(gain=0.01, third=0.3e-3))
+    assert tran.main(["--raw", str(path), "--deck", str(CASES / "track_run.sp")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_error_pct"]) == pytest.approx(1.0, abs=0.01)
+    assert float(printed["harm_mv"]) == pytest.approx(0.3 / np.sqrt(2), rel=0.05)
+
+
+def test_missing_raw(tmp_path):
+    assert tran.main(["--raw", str(tmp_path / "none.raw"), "--deck", str(CASES / "track_run.sp")]) == 1
+
+
+def test_garbled_raw():
+    assert tran.main(["--raw", str(CASES / "track_garbled.raw"), "--deck", str(CASES / "track_run.sp")]) == 1
+
+
+def test_missing_parameter(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text(".param tone_vpp = 1.6\n")
+    path = tmp_path / "track.raw"
+    write_raw(path, *bench())
+    assert tran.main(["--raw", str(path), "--deck", str(deck)]) == 1
