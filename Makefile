@@ -6,9 +6,9 @@ VENV    := build/venv
 VPY     := $(VENV)/bin/python
 CONFIG  := signoff/pamsac.toml
 
-.PHONY: all venv logic dac test check typical slow fast signoff clean
+.PHONY: all venv logic generated test check typical slow fast signoff clean
 
-all: logic dac
+all: logic generated
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -29,8 +29,15 @@ logic:
 	    grep -q "\"$$cell\"" $(CONFIG) || { echo "$$cell is not a cell of $(CONFIG)"; exit 1; }; \
 	done
 
-dac: venv
-	$(VPY) design/cap_dac.py --check
+# the committed netlists and decks must equal what their scripts type
+generated:
+	mkdir -p build/generated
+	$(PYTHON) design/cap_dac.py --output build/generated/cap_dac.spice
+	$(PYTHON) design/dac_driver.py --output build/generated/dac_driver.spice
+	$(PYTHON) sim/sequence/sequence.py --output build/generated/sequence.spi
+	cmp build/generated/cap_dac.spice design/cap_dac.spice
+	cmp build/generated/dac_driver.spice design/dac_driver.spice
+	cmp build/generated/sequence.spi sim/sequence/tran.spi
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

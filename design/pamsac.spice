@@ -62,7 +62,8 @@ xdrvn dnh8 dnh7 dnh6 dnh5 dnh4 dnh3 dnh2 dnh1 dnh0
 * ------------------------------------------------------------------------------
 * Comparator with trim array
 * ------------------------------------------------------------------------------
-xcmp topp topn cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 cmp cmpb vdd vss
+xcmpbuf  cmp_clk vss vss vdd vdd cmp_clk_buf  sky130_fd_sc_hd__clkbuf_2  $ the controller's nor2_1 is too weak for the comparator clock
+xcmp topp topn cmp_clk_buf trim5 trim4 trim3 trim2 trim1 trim0 cmp cmpb vdd vss
 + comparator
 
 * ------------------------------------------------------------------------------
@@ -71,6 +72,7 @@ xcmp topp topn cmp_clk trim5 trim4 trim3 trim2 trim1 trim0 cmp cmpb vdd vss
 * Top plates carry theirs inside cap_dac. Here 2 fF a net plus 1 fF a fanout.
 cw_clk_core  clk_core  vss  3f
 cw_cmp_clk   cmp_clk   vss  3f
+cw_cmp_buf   cmp_clk_buf vss 3f
 cw_cmp       cmp       vss  3f
 cw_cmpb      cmpb      vss  2f
 cw_sample    sample    vss  4f

@@ -71,3 +71,41 @@ finding that held, with its fix and the run that covers it.
      - minor
      - Range budget of 20 mV at ss, -40 C.
      - trim_in_range and offset_calibrated at both temperatures
+
+2 Findings of a second reading
+==============================
+
+A second reading of the plan against the specification raised three further cases. Each was checked
+against the design as built, and the table below keeps the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With no mismatch in the whole-converter bench the array balances near word 31, so trim bits
+       wired to the array in the wrong order calibrate as well as correct ones and every row passes.
+     - serious
+     - Each of the two whole-converter runs shifts the threshold of the preamplifier's inp device, by
+       +10 mV in one and -10 mV in the other, through calibration and conversion; the offset after the
+       controller's own calibration is measured from the codes.
+     - adc bench, adc_offset_trimmed row at every corner
+   * - S2
+     - The ENOB row names a full-scale tone, which the port table puts at 1.80 Vpp, while a top-plate
+       sampled array clips above 0.9 V x 511/512 / (1 + Cp/Ct), so a 0 dBFS tone loses about 3 bits.
+     - serious
+     - Open. The model that judges ENOB is not built yet; its bench must use the full-scale tone, and
+       the range must be restored (for example by sampling part of the array's bottom plates on the input).
+     - listed in signoff/pending under the enob row
+   * - S3
+     - Two converters of an I/Q pair, each with its own reset synchroniser, can leave reset one clock apart
+       when RST_N is released near a CLK edge, and then sample 71 ns apart until the next reset.
+     - serious
+     - The datasheet requires an I/Q pair to take RST_N from one shared synchroniser, released with setup
+       and hold met at both converters; assertion stays asynchronous.
+     - datasheet, port table

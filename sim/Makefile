@@ -2,7 +2,7 @@
 # Makefile  Benches at the typical, slow and fast corners
 # ==============================================================================
 CONFIG  := signoff/pamsac.toml
-BENCHES := adc cal resolve noise track settle
+BENCHES := adc cal trim resolve sequence noise track settle logic flow
 
 .PHONY: typical slow fast
 

@@ -79,10 +79,12 @@ cl_trim0 trim0    0 20f
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-* The 2 ns step bounds the largest internal step; trtol and the absolute
-* tolerances were loosened to cut timepoints by a quarter, and a 0.2 ns step
-* ran four times slower.
-.option abstol=1e-10 vntol=1e-5 trtol=20
+* A decision rests on tens of ps between the preamp outputs. With the default
+* reltol the truncation error flips decisions of several LSB, at a 0.5 ns step
+* as well as at 2 ns, and reltol=1e-4 cures it at a 2 ns step. The 2 ns step
+* bounds the largest internal step (a 0.2 ns step ran four times slower), and
+* KLU halves the time of the controller's cells.
+.option klu reltol=1e-4 abstol=1e-10 vntol=1e-5
 .tran 2n {tstop}
 
 .control
@@ -90,7 +92,7 @@ set num_threads=1
 save v(rst_n) v(done) v(cal_done) v(xdut.sample) v(srcp) v(srcn) i(vdd) i(vref)
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-+ v(xdut.topp) v(xdut.topn) v(xdut.cmp) v(xdut.cmp_clk)
++ v(xdut.topp) v(xdut.topn) v(xdut.cmp) v(xdut.cmp_clk_buf)
 run
 rusage totiter tranpoints trantime
 write adc.raw

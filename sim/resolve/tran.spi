@@ -22,12 +22,15 @@ rref  refsrc vref {rref}
 * ------------------------------------------------------------------------------
 * Input through the source onto the DAC top plates
 * ------------------------------------------------------------------------------
-* The input flips sign between decisions, so every measured decision moves the
-* SR latch. Drivers hold the bottom plates at their reset levels.
-vsp   srcp 0    pwl(0 {vcm-vin/2} {1.5*period} {vcm-vin/2} {1.5*period+tedge} {vcm+vin/2}
-+                   {2.5*period} {vcm+vin/2} {2.5*period+tedge} {vcm-vin/2})
-vsn   srcn 0    pwl(0 {vcm+vin/2} {1.5*period} {vcm+vin/2} {1.5*period+tedge} {vcm-vin/2}
-+                   {2.5*period} {vcm-vin/2} {2.5*period+tedge} {vcm+vin/2})
+* Decisions fire at periods 1 to 7 with signs - + + + - - -, so the run holds
+* sign changes and repeats of both signs. The input changes mid reset phase.
+* Drivers hold the bottom plates at their reset levels.
+vsp   srcp 0    pwl(0 {vcm-vin/2}
++                   {1.5*period} {vcm-vin/2} {1.5*period+tedge} {vcm+vin/2}
++                   {4.5*period} {vcm+vin/2} {4.5*period+tedge} {vcm-vin/2})
+vsn   srcn 0    pwl(0 {vcm+vin/2}
++                   {1.5*period} {vcm+vin/2} {1.5*period+tedge} {vcm-vin/2}
++                   {4.5*period} {vcm-vin/2} {4.5*period+tedge} {vcm+vin/2})
 rsp   srcp inp  {rin}
 rsn   srcn inn  {rin}
 
@@ -82,58 +85,79 @@ cln   outn vss  20f
 .csparam half   = {vdd/2}
 
 .control
-let tstop   = 4*period
-let tfrom2  = 1.9*period
-let tfrom3  = 2.9*period
-let tcheck2 = 2.45*period
-let tcheck3 = 3.45*period
+let tstop = 8*period
 tran 20p $&tstop
 
-* A failed meas keeps its old value, so each starts at -1 and is checked.
-let tclk2  = -1
-let tclk3  = -1
-let tpos_p = -1
-let tpos_n = -1
-let tneg_p = -1
-let tneg_n = -1
-let vpos   = -1
-let vneg   = -1
-let charge = -1
-meas tran tclk2  when v(clk)=$&half  rise=2
-meas tran tclk3  when v(clk)=$&half  rise=3
-meas tran tpos_p when v(outp)=$&half rise=1 from=$&tfrom2
-meas tran tpos_n when v(outn)=$&half fall=1 from=$&tfrom2
-meas tran tneg_p when v(outp)=$&half fall=1 from=$&tfrom3
-meas tran tneg_n when v(outn)=$&half rise=1 from=$&tfrom3
-meas tran vpos   find v(outp) at=$&tcheck2
-meas tran vneg   find v(outp) at=$&tcheck3
-meas tran charge integ i(vdda) from=$&tfrom2 to=$&tfrom3
+* decisions and expected outp
+compose fire   values 1 2 3 4 5 6 7
+compose expect values 0 1 1 1 0 0 0
+let sp     = v(xdut.sp)
+let sn     = v(xdut.sn)
+let lowest = (sp + sn - abs(sp - sn))/2
 
-* decisions
-let found = (tclk2 gt 0) and (tclk3 gt 0) and (tpos_p gt 0) and (tpos_n gt 0) and (tneg_p gt 0) and (tneg_n gt 0) and (charge ne -1)
-let wrong = (vpos lt half) + (vneg gt half) + (vneg lt 0)
-if found eq 0
-  echo "resolve: an output edge was not found"
-  quit 1
+* A failed meas keeps its old value, so each starts at -100 and is checked.
+let wrong   = 0
+let slowest = 0
+let count   = length(fire)
+let i       = 0
+while i lt count
+  let k     = fire[i]
+  let tfrom = (k - 0.25)*period
+  let tend  = (k + 0.5)*period
+  let tclk  = -100
+  let tset  = -100
+  let vheld = -100
+  meas tran tclk  when v(clk)=$&half rise=1 from=$&tfrom to=$&tend
+  meas tran tset  when lowest=$&half fall=1 from=$&tclk to=$&tend
+  meas tran vheld find v(outp) at=$&tend
+  if (tclk lt 0) or (tset lt 0) or (vheld lt -50)
+    echo "resolve: no decision found at period $&k"
+    quit 1
+  end
+  let want = expect[i]
+  let wrong = wrong + ((vheld gt half) ne want)
+
+  * SR latch output where it moves, latch output where it holds
+  let delay = tset - tclk
+  if i gt 0
+    let before = expect[i - 1]
+    if want ne before
+      let tp = -100
+      let tn = -100
+      meas tran tp when v(outp)=$&half cross=1 from=$&tclk to=$&tend
+      meas tran tn when v(outn)=$&half cross=1 from=$&tclk to=$&tend
+      if (tp lt 0) or (tn lt 0)
+        echo "resolve: the SR latch did not move at period $&k"
+        quit 1
+      end
+      let delay = tp - tclk
+      if tn gt tp
+        let delay = tn - tclk
+      end
+    end
+  end
+  if (i gt 0) and (delay gt slowest)
+    let slowest = delay
+  end
+  let i = i + 1
 end
 if wrong gt 0
   echo "wrong_decisions = $&wrong"
   quit 1
 end
 
+* current over one period
+let charge = -100
+let tfrom2 = 1.9*period
+let tfrom3 = 2.9*period
+meas tran charge integ i(vdda) from=$&tfrom2 to=$&tfrom3
+if charge eq -100
+  echo "resolve: the supply charge was not found"
+  quit 1
+end
+
 * figures
-let delay_pos = tpos_p - tclk2
-if tpos_n gt tpos_p
-  let delay_pos = tpos_n - tclk2
-end
-let delay_neg = tneg_p - tclk3
-if tneg_n gt tneg_p
-  let delay_neg = tneg_n - tclk3
-end
-let delay_ns = 1e9*delay_pos
-if delay_neg gt delay_pos
-  let delay_ns = 1e9*delay_neg
-end
+let delay_ns   = 1e9*slowest
 let current_ua = -1e6*charge*10e6
 echo "delay_ns = $&delay_ns"
 echo "current_ua = $&current_ua"
