@@ -141,15 +141,27 @@ def test_deck_shifts_the_offset_inside_its_control_block():
     assert "+ -0.01" in control and control.index("alter") < control.index("run")
 
 
-def test_runs_shift_the_offset_both_ways():
-    assert sorted(runner.OFFSETS_V) == [-0.010, 0.010]
+def test_runs_shift_the_offset_both_ways_equally_often():
+    offsets = [offset for _, offset in runner.RUNS]
+    assert sorted(set(offsets)) == [-0.010, 0.010]
+    assert offsets.count(0.010) == offsets.count(-0.010)
 
 
-def test_both_runs_get_five_inputs_each_across_the_range():
-    assert sorted(sum(runner.HALVES, [])) == runner.CODES
-    for half in runner.HALVES:
-        assert len(half) == 5
-        assert min(half) < 200 and max(half) > 800
+def test_runs_share_out_every_code_once_across_the_range():
+    assert sorted(sum((codes for codes, _ in runner.RUNS), [])) == runner.CODES
+    for codes, _ in runner.RUNS:
+        assert 2 <= len(codes) <= runner.MOST_CODES
+        assert min(codes) < 400 and max(codes) > 650
+
+
+def test_short_run_holds_its_last_code():
+    text = runner.deck_text([51, 460], "header.spice", "cells.spice", 0.01)
+    assert ".param code4 = 460" in text and ".param conversions = 2" in text
+
+
+def test_too_many_codes_fail():
+    with pytest.raises(adc.MeasureError):
+        runner.deck_text(list(range(6)), "header.spice", "cells.spice", 0.01)
 
 
 # ------------------------------------------------------------------------------

@@ -6,15 +6,17 @@ Whole-converter bench
 The first deck simulated reset, calibration and ten conversions (12.7 us) in one
 ngspice run with a 0.2 ns print step. The step also bounds the largest internal
 step, and 1.5 us took more than 12 CPU-minutes at tt, because the model
-evaluation of about 3,300 transistors sets the cost of every iteration. The
-bench now runs two decks side by side, each with its own reset and calibration
-and five of the ten inputs, with a 2 ns step, KLU, and loosened trtol, abstol
-and vntol. One run of 7.8 us took 11.5 CPU-minutes at tt.
+evaluation of about 3,300 transistors sets the cost of every iteration. A 2 ns
+step and KLU brought a run of 7.8 us to 11.5 CPU-minutes, but only with
+loosened tolerances, which flipped comparator decisions (see the note on
+comparator decisions). At reltol=1e-4 two runs of five inputs each did not
+finish within 30 minutes at tt. The bench now starts four runs side by side,
+each with its own reset and calibration and two or three of the ten inputs.
 
 2. A converter without offset cannot show a miswired trim bus
 -------------------------------------------------------------
 With no mismatch the array balances near word 31 or 32, and trim bits wired in
 the wrong order still end there. Each run now shifts the threshold of the
-preamplifier's inp device (+10 mV in one run, -10 mV in the other) for its
+preamplifier's inp device (+10 mV in two runs, -10 mV in the other two) for its
 whole length, and the offset left after the controller's own calibration is a
 figure of its own.

@@ -1,7 +1,7 @@
 # ==============================================================================
-# tran.py  Whole converter in two ngspice runs side by side
+# tran.py  Whole converter in ngspice runs side by side
 # ==============================================================================
-"""Command bench of the adc figures: two runs of five inputs each, one figure set."""
+"""Command bench of the adc figures: runs side by side, one figure set."""
 
 import os
 import pathlib
@@ -16,16 +16,21 @@ import conversion  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 # Code centres from -90% to +90% of full scale, odd and even codes, split so
-# that each run spans the whole range.
-CODES  = [51, 153, 256, 358, 460, 563, 665, 767, 870, 972]
-HALVES = [CODES[0::2], CODES[1::2]]
+# that each run spans most of the range.
+CODES = [51, 153, 256, 358, 460, 563, 665, 767, 870, 972]
 
-# Each run shifts the threshold of the preamp's inp device, +10 mV in one and
-# -10 mV in the other, through calibration and conversion alike. Without a
-# real offset to trim, a miswired trim bus would still end at word 31 and
-# convert as well as a good one.
+# Each run shifts the threshold of the preamp's inp device, by +10 mV or
+# -10 mV, through calibration and conversion alike. Without a real offset to
+# trim, a miswired trim bus would still end at word 31 and convert as well as
+# a good one.
 OFFSET_DEVICE = "@m.xdut.xcmp.xpre.xm1.msky130_fd_pr__nfet_01v8[delvto]"
-OFFSETS_V     = [0.010, -0.010]
+RUNS = [
+    ([51, 460, 870],  0.010),
+    ([153, 563, 972], -0.010),
+    ([256, 665],      0.010),
+    ([358, 767],      -0.010),
+]
+MOST_CODES = 5
 
 PARENTS = ["build/logic/sar_ctrl.spice", "design/pamsac.spice"]
 
@@ -47,14 +52,18 @@ def deck_text(codes, header, netlist, offset):
         if not path.is_file():
             raise conversion.MeasureError(f"{parent} is missing; run make logic first")
         lines.append(f".include {path}")
-    lines += [f".param code{index} = {code}" for index, code in enumerate(codes)]
+    if not 1 <= len(codes) <= MOST_CODES:
+        raise conversion.MeasureError(f"a run takes 1 to {MOST_CODES} codes, not {len(codes)}")
+    held = list(codes) + [codes[-1]] * (MOST_CODES - len(codes))
+    lines += [f".param code{index} = {code}" for index, code in enumerate(held)]
+    lines.append(f".param conversions = {len(codes)}")
     return "\n".join(lines + stimulus[1:]) + "\n"
 
 
 def simulate(run_dir, header, netlist):
-    """Starts both runs, waits for both, and returns their folders."""
+    """Starts every run, waits for all, and returns their folders."""
     folders, processes = [], []
-    for index, (codes, offset) in enumerate(zip(HALVES, OFFSETS_V)):
+    for index, (codes, offset) in enumerate(RUNS):
         folder = pathlib.Path(run_dir) / f"run{index}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(deck_text(codes, header, netlist, offset))
@@ -80,7 +89,7 @@ def simulate(run_dir, header, netlist):
 # Figures of both runs
 # ------------------------------------------------------------------------------
 def combine(results, vref):
-    """One figure set from the figures, codes and inputs of each run."""
+    """One figure set from the figures, codes and inputs of every run."""
     figures = [result[0] for result in results]
     codes = np.concatenate([result[1] for result in results])
     inputs = np.concatenate([result[2] for result in results])

@@ -1,10 +1,10 @@
-* PAMSAC whole converter: reset, calibration, five DC conversions
+* PAMSAC whole converter: reset, calibration, DC conversions
 * ==============================================================================
 * tran.spi  Whole converter, calibration and DC conversions
 * ==============================================================================
-* Stimulus of one of the two runs that sim/adc/run.py starts side by side.
-* The script puts the models, the cells, the controller and the top level
-* ahead of this text, and the five input codes code0 to code4.
+* Stimulus of one of the runs that sim/adc/tran.py starts side by side. The
+* script puts the models, the cells, the controller and the top level ahead of
+* this text, the input codes code0 to code4 and their number, conversions.
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -14,7 +14,7 @@
 .param ecal    = 36                        $ clock edge that ends calibration
 .param tconv0  = {(ecal + 0.5)*tclk}       $ start of the first conversion
 .param tstep   = {14*tclk}
-.param tstop   = {tconv0 + 5*tstep + 1.2*tclk}
+.param tstop   = {tconv0 + conversions*tstep + 1.2*tclk}
 .param lsb     = {2*vref/1024}
 .param x0      = {(code0 - 511.5)*lsb}
 .param x1      = {(code1 - 511.5)*lsb}
