@@ -63,9 +63,10 @@ rows are not built. The full table is build/signoff/pamsac/spec/table.md of that
 
 The whole-converter bench runs four ngspice runs side by side at each corner, each with its own reset and
 calibration and two or three of the ten inputs; one run took 19 to 26 CPU-minutes. `.ci/run` on a clean
-clone of commit d54c7e3 took 2,515 s (42 minutes) on 8 cores and ended in SIGNOFF OPEN with the same figures. The rows still open are
-listed in signoff/pending, which CI prints. The plots doc/dc_error.png and doc/offset_trim.png are drawn by
-doc/figures.py from the same run.
+clone of commit 205da75 took 2,515 s (42 minutes) on 8 cores and ended in SIGNOFF OPEN with the same
+figures; later commits change only documents and the pending rows under the project's own keys. The rows
+still open are listed in signoff/pending, which CI prints. The plots doc/dc_error.png and
+doc/offset_trim.png are drawn by doc/figures.py from the same run.
 
 ## Use
 
