@@ -86,7 +86,7 @@ def simulate(run_dir, header, netlist):
 
 
 # ------------------------------------------------------------------------------
-# Figures of both runs
+# Figures of all runs
 # ------------------------------------------------------------------------------
 def combine(results, vref):
     """One figure set from the figures, codes and inputs of every run."""

@@ -95,14 +95,14 @@ def levels(slots):
     return lines
 
 
-def pwl(values, shift, scale):
+def pwl(values, shift, scale, base=""):
     """PWL text holding each slot's value from its shift after the clock edge."""
-    points = [f"0 {{{values[0]}*{scale}}}"]
+    points = [f"0 {{{base}{values[0]}*{scale}}}"]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
             start = f"{index}*period+{shift}"
-            points.append(f"{{{start}}} {{{values[index - 1]}*{scale}}}")
-            points.append(f"{{{start}+tedge}} {{{values[index]}*{scale}}}")
+            points.append(f"{{{start}}} {{{base}{values[index - 1]}*{scale}}}")
+            points.append(f"{{{start}+tedge}} {{{base}{values[index]}*{scale}}}")
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -122,13 +122,7 @@ def input_pwl(slots, sign):
     held = [0.0]
     for slot in slots[1:]:
         held.append(slot[1] if slot[0] == "sample" else held[-1])
-    points = [f"0 {{vcm{sign}{held[0]}*lsb/2}}"]
-    for index in range(1, len(slots)):
-        if held[index] != held[index - 1]:
-            start = f"{index}*period+1n"
-            points.append(f"{{{start}}} {{vcm{sign}{held[index - 1]}*lsb/2}}")
-            points.append(f"{{{start}+tedge}} {{vcm{sign}{held[index]}*lsb/2}}")
-    return "pwl(" + " ".join(points) + ")"
+    return pwl(held, "1n", "lsb/2", base=f"vcm{sign}")
 
 
 # ------------------------------------------------------------------------------
