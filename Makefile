@@ -1,14 +1,15 @@
 # ==============================================================================
 # Makefile  PAMSAC build, tests and corners
 # ==============================================================================
-PYTHON  ?= python3
-VENV    := build/venv
-VPY     := $(VENV)/bin/python
-CONFIG  := signoff/pamsac.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+VENV       := build/venv
+VPY        := $(VENV)/bin/python
+CONFIG     := signoff/pamsac.toml
 
-.PHONY: all venv logic generated test check typical slow fast signoff clean
+.PHONY: all venv logic generated layout test check typical slow fast signoff clean
 
-all: logic generated
+all: logic generated layout
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -38,6 +39,12 @@ generated:
 	cmp build/generated/cap_dac.spice design/cap_dac.spice
 	cmp build/generated/dac_driver.spice design/dac_driver.spice
 	cmp build/generated/sequence.spi sim/sequence/tran.spi
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON_EXE) layout/comparator.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -33,13 +33,4 @@ xm13  sp   yp   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xm14  sn   yn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xm15  sn   yn   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-* wire estimate
-cw1   tail vss  5f                                                                                 $ 2 fF net plus three fanouts
-cw2   ap   vss  5f
-cw3   an   vss  5f
-cw4   yp   vss  8f                                                                                 $ 2 fF net plus six fanouts
-cw5   yn   vss  8f
-cw6   sp   vss  4f
-cw7   sn   vss  4f
-
 .ends latch

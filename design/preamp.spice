@@ -18,7 +18,4 @@ xm3   tail clk  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58
 xm4   xp   clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ restores 90 fF well within the low phase
 xm5   xn   clk  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ restores 90 fF well within the low phase
 
-* wire estimate
-cw1   tail vss  5f                                                                                 $ 2 fF net plus three fanouts
-
 .ends preamp

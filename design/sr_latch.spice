@@ -15,10 +15,4 @@ xm6   outn outp vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xm7   outn sn   mn   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 xm8   mn   outp vss  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 
-* wire estimate
-cw1   outp vss  5f                                                                                 $ 2 fF net plus three fanouts
-cw2   outn vss  5f
-cw3   mp   vss  3f
-cw4   mn   vss  3f
-
 .ends sr_latch

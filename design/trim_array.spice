@@ -101,18 +101,4 @@ xn2   xn   d2   vss  trim_units_4
 xn1   xn   d1   vss  trim_units_2
 xn0   xn   d0   vss  trim_units_1
 
-* wire estimate
-cw5   c5   vss  35f                                                                                $ 2 fF net plus 33 fanouts
-cw4   c4   vss  19f
-cw3   c3   vss  11f
-cw2   c2   vss  7f
-cw1   c1   vss  5f
-cw0   c0   vss  4f
-cx5   d5   vss  34f                                                                                $ 2 fF net plus 32 fanouts
-cx4   d4   vss  18f
-cx3   d3   vss  10f
-cx2   d2   vss  6f
-cx1   d1   vss  4f
-cx0   d0   vss  3f
-
 .ends trim_array

@@ -1,0 +1,120 @@
+* comparator  decision delay of the comparator alone
+* ==============================================================================
+* tran.spi  Comparator decision delay at plus and minus 0.9 mV
+* ==============================================================================
+
+.param vin    = 0.9m
+.param period = {1/fclk}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdd   vdd  0    {vdd}
+vss   vss  0    0
+
+* ------------------------------------------------------------------------------
+* Input through the source onto top-plate loads
+* ------------------------------------------------------------------------------
+* Decisions fire at periods 1 to 6 with alternating signs - + - + - +, so the
+* SR latch moves at every one. The input changes mid reset phase.
+vsp   srcp 0    pwl(0 {vcm-vin/2}
++                   {1.75*period} {vcm-vin/2} {1.75*period+tedge} {vcm+vin/2}
++                   {2.75*period} {vcm+vin/2} {2.75*period+tedge} {vcm-vin/2}
++                   {3.75*period} {vcm-vin/2} {3.75*period+tedge} {vcm+vin/2}
++                   {4.75*period} {vcm+vin/2} {4.75*period+tedge} {vcm-vin/2}
++                   {5.75*period} {vcm-vin/2} {5.75*period+tedge} {vcm+vin/2})
+vsn   srcn 0    pwl(0 {vcm+vin/2}
++                   {1.75*period} {vcm+vin/2} {1.75*period+tedge} {vcm-vin/2}
++                   {2.75*period} {vcm-vin/2} {2.75*period+tedge} {vcm+vin/2}
++                   {3.75*period} {vcm+vin/2} {3.75*period+tedge} {vcm-vin/2}
++                   {4.75*period} {vcm-vin/2} {4.75*period+tedge} {vcm+vin/2}
++                   {5.75*period} {vcm+vin/2} {5.75*period+tedge} {vcm-vin/2})
+rsp   srcp inp  {rin}
+rsn   srcn inn  {rin}
+
+* Four 16 x 16 um MIM capacitors give each input about the 2.7 pF of a DAC side.
+xcp1  inp  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcp2  inp  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcp3  inp  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcp4  inp  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcn1  inn  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcn2  inn  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcn3  inn  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcn4  inn  vss  sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* ------------------------------------------------------------------------------
+* Clock through a kit buffer
+* ------------------------------------------------------------------------------
+vclk  clksrc 0  pulse(0 {vdd} {period} {tedge} {tedge} {period/2-tedge} {period})
+rclk  clksrc clka {rclk}
+xbuf  clka vss vss vdd vdd clk  sky130_fd_sc_hd__clkbuf_2
+
+* ------------------------------------------------------------------------------
+* Trim word 32
+* ------------------------------------------------------------------------------
+vt5   tw5  0    {vdd}
+vt4   tw4  0    0
+rt5   tw5  t5   {rclk}
+rt4   tw4  t4   {rclk}
+rt3   tw4  t3   {rclk}
+rt2   tw4  t2   {rclk}
+rt1   tw4  t1   {rclk}
+rt0   tw4  t0   {rclk}
+
+* ------------------------------------------------------------------------------
+* Comparator and its load
+* ------------------------------------------------------------------------------
+xdut  inp  inn  clk  t5   t4   t3   t2   t1   t0   outp outn vdd  vss  comparator
+clp   outp vss  20f
+cln   outn vss  20f
+
+* ------------------------------------------------------------------------------
+* Measures
+* ------------------------------------------------------------------------------
+.csparam period = {period}
+.csparam half   = {vdd/2}
+
+.control
+let tstop = 7*period
+tran 20p $&tstop
+
+* Period 1 only sets the SR latch. A failed meas keeps its old value, so
+* each starts at -100 and is checked.
+let slowest = 0
+let k       = 2
+while k le 6
+  let tfrom = (k - 0.25)*period
+  let tend  = (k + 0.5)*period
+  let tclk  = -100
+  let tp    = -100
+  let tn    = -100
+  let vheld = -100
+  meas tran tclk  when v(clk)=$&half rise=1 from=$&tfrom to=$&tend
+  meas tran tp    when v(outp)=$&half cross=1 from=$&tclk to=$&tend
+  meas tran tn    when v(outn)=$&half cross=1 from=$&tclk to=$&tend
+  meas tran vheld find v(outp) at=$&tend
+  if (tclk lt 0) or (tp lt 0) or (tn lt 0) or (vheld lt -50)
+    echo "comparator: no decision found at period $&k"
+    quit 1
+  end
+
+  * odd periods take the minus sign
+  let want = (k % 2) eq 0
+  if (vheld gt half) ne want
+    echo "comparator: wrong decision at period $&k"
+    quit 1
+  end
+  let delay = tp - tclk
+  if tn gt tp
+    let delay = tn - tclk
+  end
+  if delay gt slowest
+    let slowest = delay
+  end
+  let k = k + 1
+end
+
+let delay_ns = 1e9*slowest
+echo "delay_ns = $&delay_ns"
+.endc
+.end
