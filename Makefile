@@ -7,7 +7,7 @@ VENV       := build/venv
 VPY        := $(VENV)/bin/python
 CONFIG     := signoff/pamsac.toml
 
-.PHONY: all venv logic generated layout test check typical slow fast signoff clean
+.PHONY: all venv logic generated layout test check typical slow fast crossings signoff clean
 
 all: logic generated layout
 
@@ -55,6 +55,9 @@ test: venv
 check: all test
 
 typical slow fast: all
+	$(MAKE) -C sim $@
+
+crossings: all
 	$(MAKE) -C sim $@
 
 signoff: check

@@ -11,6 +11,7 @@ import pathlib
 # Array
 # ------------------------------------------------------------------------------
 BITS            = 9
+RANGE_BITS      = (6, 5, 2)     # VREF halves whose bottom plates track the input, 100 half units
 UNIT            = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_SIZE_UM    = 1.0
 TOP_WIRE_FF     = 60
@@ -48,7 +49,8 @@ def netlist():
         count = half_units(bit)
         for half, prefix in (("h", "bh"), ("l", "bl")):
             lines.append("")
-            lines.append(f"* bit {bit} {'VREF' if half == 'h' else 'ground'} half, {count} half units")
+            role = ", range half" if half == "h" and bit in RANGE_BITS else ""
+            lines.append(f"* bit {bit} {'VREF' if half == 'h' else 'ground'} half, {count} half units{role}")
             for index in range(count):
                 lines.append(unit_line(f"{half}{bit}_{index}", f"{prefix}{bit}"))
             total += count

@@ -23,7 +23,7 @@
 * Every group is two copies of the one below, so each unit keeps its own
 * mismatch draw.
 .subckt trim_units_1 gate line vss
-xm1   line gate line vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.23 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ step 0.6 LSB at ss, 85 C, range 22 mV at -40 C
+xm1   line gate line vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ step under 0.75 LSB at ss, 85 C, range over 20 mV at ss, -40 C, on the drawn core
 .ends trim_units_1
 
 .subckt trim_units_2 gate line vss

@@ -54,8 +54,7 @@ TRACK_END    = 0.20
 TRACK_GAP    = 0.30     # two tracks on one level
 CHANNEL_GAP  = 0.45     # diff or pad to the first track
 ISLAND_GAP   = 0.50
-SLOT_PITCH   = 0.60
-SPINE_GAP    = 1.00     # rows to the first trunk
+SLOT_PITCH   = 0.50
 RING_TAP     = 0.41
 RING_METAL   = 0.32
 RING_PITCH   = 0.50
@@ -70,7 +69,7 @@ N_TO_P       = 0.70     # ptap ring to ntap ring
 # right, gate nets left to right. Rows are listed bottom up, each block inside
 # its own guard ring, and every row is mirror symmetric about x = 0 with p and
 # n names exchanged.
-UNIT_W, UNIT_L = 0.42, 0.23
+UNIT_W, UNIT_L = 0.42, 0.18
 
 
 def units(line, gate, count):
@@ -115,43 +114,44 @@ TRIM_ROWS = [
 ]
 
 # trim line drivers, complement lines on the left and true lines on the right
-DRIVER_N = symmetric([(2.0, 0.15, ["c5", "vss", "c4"], ["t5", "t4"]),
-                      (0.42, 0.15, ["c3", "vss", "c2"], ["t3", "t2"]),
-                      (0.42, 0.15, ["c1", "vss", "c0"], ["t1", "t0"])])
-DRIVER_P = symmetric([(2.0, 0.15, ["c5", "vdd", "c4"], ["t5", "t4"]),
-                      (0.84, 0.15, ["c3", "vdd", "c2"], ["t3", "t2"]),
-                      (0.84, 0.15, ["c1", "vdd", "c0"], ["t1", "t0"])],
-                     [(0.84, 0.15, ["xp", "vdd", "xn"], ["clk", "clk"])])            # precharge
+DRIVER_N = [(2.0, 0.15, ["c5", "vss", "c4"], ["t5", "t4"]),
+            (0.42, 0.15, ["c3", "vss", "c2"], ["t3", "t2"]),
+            (0.42, 0.15, ["c1", "vss", "c0"], ["t1", "t0"])]
+DRIVER_P = [(2.0, 0.15, ["c5", "vdd", "c4"], ["t5", "t4"]),
+            (0.84, 0.15, ["c3", "vdd", "c2"], ["t3", "t2"]),
+            (0.84, 0.15, ["c1", "vdd", "c0"], ["t1", "t0"])]
 
 # Preamp input pair, fingers A A B B B B A A. The end dummies have gate, source
 # and drain on the tail, so LVS drops them as shorted devices.
 PAIR = [(1.0, 0.5,                                                                  # 4/0.5 as four fingers
          ["tail", "tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail", "tail"],
          ["tail", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tail"])]
-PAIR_TAIL = symmetric([(0.5, 0.15, ["clkb", "vss"], ["clk"])],                       # latch clock inverter
-                      [(1.0, 0.15, ["vss", "tail", "vss"], ["clk", "clk"])])        # tail switch, 2 um as two fingers
+PAIR_TAIL = [(1.0, 0.15, ["vss", "tail", "vss"], ["clk", "clk"])]                   # tail switch, 2 um as two fingers
 
-# latch and SR latch
-LATCH_N = symmetric([(0.42, 0.15, ["ap", "vss", "yp"], ["clkb", "clkb"])],          # reset
-                    [(0.5, 0.15, ["yp", "vss", "yn"], ["yn", "yp"])])
-LATCH_OUT_N = symmetric([(0.42, 0.15, ["sp", "vss"], ["yp"])],
+# Latch and SR latch, the trim drivers at both ends of the latch rows so that
+# the trim lines end next to their units.
+LATCH_OUT_N = symmetric([(0.5, 0.15, ["clkb", "vss"], ["clk"]),                      # latch clock inverter
+                         (0.42, 0.15, ["sp", "vss"], ["yp"])],
                         [(0.84, 0.15, ["outp", "mp", "vss", "mn", "outn"], ["sp", "outn", "outp", "sn"])])
-LATCH_P = symmetric([(1.0, 0.15, ["vdd", "latch_tail"], ["clkb"])],
+LATCH_N = symmetric(DRIVER_N + [(0.42, 0.15, ["ap", "vss", "yp"], ["clkb", "clkb"])],  # reset
+                    [(0.5, 0.15, ["yp", "vss", "yn"], ["yn", "yp"])])
+LATCH_P = symmetric(DRIVER_P + [(0.84, 0.15, ["xp", "vdd"], ["clk"]),                 # precharge
+                                (1.0, 0.15, ["vdd", "latch_tail"], ["clkb"])],
                     [(1.0, 0.15, ["yp", "ap", "latch_tail", "an", "yn"], ["yn", "xp", "xn", "yp"])])
 LATCH_OUT_P = symmetric([(1.0, 0.15, ["clkb", "vdd"], ["clk"]),                      # latch clock inverter
                          (0.84, 0.15, ["outp", "vdd", "outp"], ["sp", "outn"])],
                         [(0.84, 0.15, ["sp", "vdd", "sn"], ["yp", "yn"])])
 
 BLOCKS = [
-    ("n", TRIM_ROWS + [DRIVER_N]),
-    ("n", [PAIR_TAIL, PAIR]),
-    ("n", [LATCH_N, LATCH_OUT_N]),
-    ("p", [LATCH_P]),
-    ("p", [LATCH_OUT_P, DRIVER_P]),
+    ("n", TRIM_ROWS),
+    ("n", [PAIR, PAIR_TAIL]),
+    ("n", [LATCH_OUT_N, LATCH_N]),
+    ("p", [LATCH_P, LATCH_OUT_P]),
 ]
 
 PORTS = ["inp", "inn", "clk", "t5", "t4", "t3", "t2", "t1", "t0", "outp", "outn"]
 PROBES = ["xp", "xn", "sp", "sn"]
+SIGNAL_PATH = ["xp", "yp", "ap", "sp", "clk", "clkb", "tail", "outp"]
 SUPPLY = {"n": "vss", "p": "vdd"}
 
 
@@ -253,7 +253,23 @@ def draw_row(drawing, kind, islands, y0):
 # ------------------------------------------------------------------------------
 # Channels and trunks
 # ------------------------------------------------------------------------------
-def pack(wanted, extent):
+def balanced(extent):
+    """Mirror twins clear of the centre keep their tracks, other tracks are made
+    symmetric, and a twin's track as long as its twin's."""
+    clear = 2 * TRACK_END + TRACK_GAP
+    reach = {net: max(-low, high) for net, (low, high) in extent.items()}
+    result = {}
+    for net, (low, high) in extent.items():
+        twin = extent.get(TWIN.get(net))
+        if twin and abs(twin[0] + high) < 1e-6 and abs(twin[1] + low) < 1e-6 and (high < -clear / 2 or low > clear / 2):
+            result[net] = (low, high)
+        else:
+            half = max(reach[net], reach.get(TWIN.get(net), 0.0))
+            result[net] = (-half, half)
+    return result
+
+
+def pack(wanted, extent, flip):
     """Track levels of a channel; the two nets of a pair share a level where they can."""
     clear = 2 * TRACK_END + TRACK_GAP
 
@@ -274,7 +290,7 @@ def pack(wanted, extent):
             if len(group) == 2 and fits(group[1], [net]):
                 levels.append(group)
             else:
-                levels.extend([member] for member in group)
+                levels.extend([member] for member in (group[::-1] if flip else group))
     return levels
 
 
@@ -288,46 +304,61 @@ def build():
             rows.append({"block": block, "kind": kind, "islands": islands})
     half = max(row_width(row["islands"]) for row in rows) / 2
 
-    # nets that leave their channel get a trunk
-    channels = {}
+    # nets that leave their channel get a trunk, ports run to the nearer edge
+    where = {}
     for number, row in enumerate(rows):
-        for width, length, columns, gates in row["islands"]:
-            for net in gates:
-                channels.setdefault(net, set()).add(2 * number)
-            for net in columns:
-                channels.setdefault(net, set()).add(2 * number + 1)
+        terminals, _, _ = draw_row(Measure(), row["kind"], row["islands"], 0.0)
+        for terminal in terminals:
+            channel = 2 * number + (0 if terminal.gate else 1)
+            where.setdefault(terminal.net, {}).setdefault(channel, []).append(terminal.x)
     top_channel = 2 * len(rows)
-    trunks = {}
     span = {}
-    for net, used in channels.items():
+    for net, used in where.items():
         if net in SUPPLY.values():
             continue
-        if len(used) > 1 or net in PORTS or net in PROBES:
-            span[net] = (min(used), top_channel if net in PORTS else max(used))
+        low, high = min(used), max(used)
+        if net in PORTS:
+            span[net] = (-1, high) if low < top_channel - high else (low, top_channel)
+        elif high > low or net in PROBES:
+            span[net] = (low, high)
 
-    # Trunk slots in mirrored pairs: a left and a right net, or one net on both
-    # sides, so that xp and xn, inp and inn meet the same neighbours.
+    # Trunks run in met2 over the rows, in mirrored slots: the two nets of a
+    # pair at -x and x, any other net at both or on the centre line, so that
+    # xp and xn meet the same neighbours. Nodes of the signal path go first.
     right_of = dict(PAIRS)
-    slots = {}
-    for net in sorted(span, key=lambda net: (span[net][0], net)):
-        if net in slots:
+    taken = {}
+    trunks = {}
+    limit = int((half - TRACK_END) / SLOT_PITCH)
+
+    def moving(net):
+        return net in SIGNAL_PATH or TWIN.get(net) in SIGNAL_PATH
+
+    def free(slot, net):
+        """No trunk on it, and no moving trunk beside a moving net."""
+        def apart(other):
+            return span[net][1] < span[other][0] or span[net][0] > span[other][1]
+        beside = [other for side in (slot - 1, slot + 1) for other in taken.get(side, [])]
+        return (all(apart(other) for other in taken.get(slot, []))
+                and all(apart(other) for other in beside if moving(net) and moving(other)))
+
+    def stretch(net, x):
+        return sum(max(0.0, min(xs) - x, x - max(xs)) for xs in where[net].values())
+
+    def order(net):
+        return (net not in SIGNAL_PATH, span[net][0] - span[net][1], net)
+
+    for net in sorted(span, key=order):
+        if net in trunks or net in right_of.values():
             continue
-        if net in right_of and right_of[net] in span:
-            group = [(net, -1), (right_of[net], 1)]
-        elif net in right_of.values() and swap(net) in span:
-            group = [(swap(net), -1), (net, 1)]
-        else:
-            group = [(net, -1), (net, 1)]
-        slot = 0
-        while any(slot in slots.get(other, {}).get(side, ()) and not (span[member][1] < span[other][0]
-                                                                     or span[member][0] > span[other][1])
-                  for member, side in group for other in slots):
-            slot += 1
-        for member, side in group:
-            slots.setdefault(member, {}).setdefault(side, []).append(slot)
-    for net, sides in slots.items():
-        trunks[net] = [side * (half + SPINE_GAP + slot * SLOT_PITCH) for side, used in sides.items() for slot in used]
-    outer = max(abs(x) for xs in trunks.values() for x in xs) + SLOT_PITCH + RING_MARGIN
+        twin = right_of.get(net, net)
+        first = 1 if twin != net else 0
+        slots = sorted(range(first, limit + 1),
+                       key=lambda slot: (stretch(net, -slot * SLOT_PITCH) + stretch(twin, slot * SLOT_PITCH), slot))
+        slot = next(slot for slot in slots if free(-slot, net) and free(slot, twin))
+        for member, place in {(net, -slot), (twin, slot)}:
+            taken.setdefault(place, []).append(member)
+            trunks.setdefault(member, []).append(place * SLOT_PITCH)
+    outer = half + RING_MARGIN + RING_TAP
 
     # rows and channels bottom up
     y = 0.0
@@ -353,11 +384,11 @@ def build():
                 xs = [t.x for t in terminals if t.net == net]
                 xs += trunks.get(net, [])
                 extent[net] = (min(xs), max(xs))
-            for net in (supply,):
-                extent[net] = (-outer, outer)
-            gate_levels = pack(gate_nets, extent)
+            extent = balanced(extent)
+            extent[supply] = (-outer, outer)
+            gate_levels = pack(gate_nets, extent, number % 2 == 1)
             column_levels = pack([n for n in column_nets if n != supply] + ([supply] if supply in column_nets else []),
-                                 extent)
+                                 extent, number % 2 == 0)
 
             gate_top = y + len(gate_levels) * TRACK_PITCH
             diff_y = gate_top + CHANNEL_GAP + depth
@@ -391,16 +422,21 @@ def build():
 
     # trunks
     top = rings[-1][2]
+    base = rings[0][1]
     for net, x in [(net, x) for net, xs in trunks.items() for x in xs]:
         ys = track_y[net]
-        high = top + 0.5 if net in PORTS else max(ys) + TRACK_END
-        drawing.box("met2", x - TRACK / 2, min(ys) - TRACK_END, x + TRACK / 2, high)
-        for ty in ys:
-            drawing.square("via", x, ty, VIA)
-        if net in PORTS:
+        low, high = min(ys) - TRACK_END, max(ys) + TRACK_END
+        if net in PORTS and span[net][0] < 0:
+            low = base - 0.5
+            drawing.text("m2text", net, x, base - 0.3)
+        elif net in PORTS:
+            high = top + 0.5
             drawing.text("m2text", net, x, top + 0.3)
         elif net in PROBES:
             drawing.text("m2text", net, x, max(ys))
+        drawing.box("met2", x - TRACK / 2, low, x + TRACK / 2, high)
+        for ty in ys:
+            drawing.square("via", x, ty, VIA)
 
     # guard rings and wells
     for kind, bottom, ring_top in rings:
@@ -411,7 +447,7 @@ def build():
         bottom = min(b for k, b, t in rings if k == kind)
         drawing.text("m1text", supply, 0.0, bottom + RING_TAP / 2)
 
-    return drawing, (2 * outer, top)
+    return drawing, (2 * outer, top - base)
 
 
 class Measure:

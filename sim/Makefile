@@ -1,10 +1,11 @@
 # ==============================================================================
 # Makefile  Benches at the typical, slow and fast corners
 # ==============================================================================
-CONFIG  := signoff/pamsac.toml
-BENCHES := adc cal trim resolve sequence noise track settle logic flow
+CONFIG   := signoff/pamsac.toml
+BENCHES  := adc cal trim resolve sequence noise track settle logic flow
+CROSSING := sim/crossings/crossings.toml
 
-.PHONY: typical slow fast
+.PHONY: typical slow fast crossings
 
 typical:
 	cd .. && for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
@@ -14,3 +15,8 @@ slow:
 
 fast:
 	cd .. && for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner ff || exit 1; done
+
+# skewed process at 1.62 V, 85 C, and the full scale at the ENOB condition
+crossings:
+	cd .. && signoff sim $(CROSSING) track --corner sf,fs --out build/crossings/track
+	cd .. && signoff sim $(CONFIG) adc --corner ss --at temp=85 --out build/crossings/adc_ss_hot

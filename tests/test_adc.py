@@ -2,6 +2,7 @@
 # test_adc.py  Measurement code of the whole-converter bench
 # ==============================================================================
 import os
+import pathlib
 
 import numpy as np
 import pytest
@@ -11,6 +12,8 @@ from conftest import load_bench
 
 runner = load_bench("adc")
 adc = runner.conversion
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+DEVICE = "@m.xdut.xcmp.xpre.xm1.msky130_fd_pr__nfet_01v8[delvto]"
 
 
 # ------------------------------------------------------------------------------
@@ -136,7 +139,7 @@ def test_offset_of_each_run_keeps_its_sign():
 
 
 def test_deck_shifts_the_offset_inside_its_control_block():
-    text = runner.deck_text([1, 2, 3, 4, 5], "header.spice", "cells.spice", -0.01)
+    text = runner.deck_text([1, 2, 3, 4, 5], "header.spice", "cells.spice", -0.01, [DEVICE])
     control = text[text.index(".control"):]
     assert "+ -0.01" in control and control.index("alter") < control.index("run")
 
@@ -155,13 +158,57 @@ def test_runs_share_out_every_code_once_across_the_range():
 
 
 def test_short_run_holds_its_last_code():
-    text = runner.deck_text([51, 460], "header.spice", "cells.spice", 0.01)
+    text = runner.deck_text([51, 460], "header.spice", "cells.spice", 0.01, [DEVICE])
     assert ".param code4 = 460" in text and ".param conversions = 2" in text
 
 
 def test_too_many_codes_fail():
     with pytest.raises(adc.MeasureError):
-        runner.deck_text(list(range(6)), "header.spice", "cells.spice", 0.01)
+        runner.deck_text(list(range(6)), "header.spice", "cells.spice", 0.01, [DEVICE])
+
+
+# ------------------------------------------------------------------------------
+# Offset device, top plates, run time
+# ------------------------------------------------------------------------------
+def test_schematic_offset_device():
+    assert runner.offset_devices((CASES / "offset_schematic.spice").read_text()) == [DEVICE]
+
+
+def test_extracted_offset_device_is_every_finger():
+    devices = runner.offset_devices((CASES / "offset_extracted.spice").read_text())
+    assert devices == [f"@m.xdut.xcmp.{name}.msky130_fd_pr__nfet_01v8[delvto]"
+                       for name in ["x79", "x83", "x98", "x150"]]
+
+
+def test_every_finger_is_shifted_in_the_deck():
+    devices = runner.offset_devices((CASES / "offset_extracted.spice").read_text())
+    text = runner.deck_text([51, 460], "header.spice", "cells.spice", 0.01, devices)
+    assert all(f"alter {device} = $&shifted" in text for device in devices)
+
+
+def test_missing_offset_device_fails():
+    with pytest.raises(adc.MeasureError, match="no nfet from inp to xp"):
+        runner.offset_devices((CASES / "offset_swapped.spice").read_text())
+
+
+def test_unmatched_finger_count_fails():
+    text = (CASES / "offset_extracted.spice").read_text().replace("X98 xpre_tail inp xp", "X98 xpre_tail inp xq")
+    with pytest.raises(adc.MeasureError, match="3 fingers"):
+        runner.offset_devices(text)
+
+
+def test_top_excursion_takes_the_worse_rail():
+    traces = {"v(xdut.topp)": np.array([0.9, 1.85, 0.9]), "v(xdut.topn)": np.array([0.9, -0.08, 0.9])}
+    assert runner.top_excursion(traces, 1.8) == pytest.approx(0.08)
+    inside = {name: np.array([0.5, 1.2]) for name in traces}
+    assert runner.top_excursion(inside, 1.8) == pytest.approx(-0.5)
+
+
+def test_cpu_minutes_of_a_run_log():
+    log = "Total iterations = 44811\n\nTransient timepoints = 22405\n\nTransient analysis time = 1503.6\n"
+    assert runner.cpu_minutes(log) == pytest.approx(25.06)
+    with pytest.raises(adc.MeasureError):
+        runner.cpu_minutes("Total iterations = 44811\n")
 
 
 # ------------------------------------------------------------------------------
@@ -181,7 +228,7 @@ def test_garbled_raw_fails(tmp_path):
 def test_missing_controller_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "PARENTS", ["build/logic/not_there.spice"])
     with pytest.raises(adc.MeasureError):
-        runner.deck_text([1, 2, 3, 4, 5], "header.spice", "cells.spice", 0.01)
+        runner.deck_text([1, 2, 3, 4, 5], "header.spice", "cells.spice", 0.01, [DEVICE])
 
 
 def test_raw_without_a_trace_fails(run_ngspice):

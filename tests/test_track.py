@@ -17,13 +17,15 @@ import tran  # noqa: E402
 # Synthetic bench
 # ------------------------------------------------------------------------------
 FREQUENCY   = 497.802734375e3
-AMPLITUDE   = 0.8
+AMPLITUDE   = 0.9
 CONVERSION  = 1e-6
 TRACK_START = 10e-9
 TRACK_END   = 224e-9
 SAMPLES     = 228
 SUPPLY      = 1.8
-PARAMETERS  = {"tone_frequency": FREQUENCY, "tone_vpp": 2 * AMPLITUDE, "samples": SAMPLES, "vref": 0.9}
+ATTENUATION = 0.925
+PARAMETERS  = {"tone_frequency": FREQUENCY, "tone_vpp": 2 * AMPLITUDE, "samples": SAMPLES, "vref": 0.9,
+               "vdd": SUPPLY}
 
 
 def source(time):
@@ -34,18 +36,18 @@ def source(time):
     return np.where(time < tone_start, step, tone)
 
 
-def bench(gain=0.0, third=0.0, fifth=0.0, offset=0.0, tracking=0.0, swap=False):
-    """Waveforms of the track bench with a held value of known error."""
+def bench(gain=0.0, third=0.0, fifth=0.0, offset=0.0, tracking=0.0, swap=False, attenuation=ATTENUATION):
+    """Waveforms of the track bench with a held value of known error, attenuated as by the range units."""
     points, enable, held, ideal = [], [], [], []
     for conversion in range(SAMPLES + 2):
         base = conversion * CONVERSION
         edge = base + TRACK_END
         if conversion < 2:
-            value = source(np.array([edge]))[0] + tracking
+            value = attenuation * (source(np.array([edge]))[0] + tracking)
         else:
             phase = 2 * np.pi * FREQUENCY * (edge - 2 * CONVERSION)
-            value = (AMPLITUDE * (1 + gain) * np.sin(phase) + third * np.sin(3 * phase)
-                     + fifth * np.sin(5 * phase) + offset)
+            value = attenuation * (AMPLITUDE * (1 + gain) * np.sin(phase) + third * np.sin(3 * phase)
+                                   + fifth * np.sin(5 * phase) + offset)
         previous = held[-1] if held else 0.0
         lag = tracking if conversion < 2 else 0.0
         end = source(np.array([edge - 3e-9]))[0] + lag
@@ -141,8 +143,54 @@ def test_offset_is_not_harmonic():
 
 
 def test_swapped_sides():
-    figures = tran.track_figures(*bench(swap=True), PARAMETERS)
-    assert figures["gain_error_pct"] == pytest.approx(-200, abs=0.1)
+    with pytest.raises(tran.BenchError):
+        tran.track_figures(*bench(swap=True), PARAMETERS)
+
+
+@pytest.mark.parametrize("attenuation", [0.90, 0.95])
+def test_static_gain_removed(attenuation):
+    figures = tran.track_figures(*bench(attenuation=attenuation), PARAMETERS)
+    assert figures["static_gain"] == pytest.approx(attenuation, rel=1e-4)
+    assert abs(figures["gain_error_pct"]) < 0.01
+
+
+def test_harmonics_input_referred():
+    third = 0.3e-3
+    figures = tran.track_figures(*bench(third=third, attenuation=0.8), PARAMETERS)
+    assert figures["harm_mv"] == pytest.approx(1e3 * third / np.sqrt(2), rel=0.05)
+
+
+def test_static_gain_implausible():
+    with pytest.raises(tran.BenchError):
+        tran.track_figures(*bench(attenuation=0.3), PARAMETERS)
+
+
+def test_no_step():
+    time, waves = bench()
+    for name in ("v(srcp)", "v(srcn)"):
+        waves[name] = np.where(time < 2 * CONVERSION, 0.9, waves[name])
+    with pytest.raises(tran.BenchError):
+        tran.track_figures(time, waves, PARAMETERS)
+
+
+def test_excursion_known():
+    time, waves = bench()
+    inside = tran.track_figures(time, waves, PARAMETERS)["top_excursion_v"]
+    assert inside == pytest.approx(-0.45, abs=0.01)
+    for name, spike in (("v(topp)", 1.9), ("v(topn)", -0.05)):
+        bumped = dict(waves)
+        bumped[name] = waves[name].copy()
+        bumped[name][len(time) // 2] = spike
+        figure = tran.track_figures(time, bumped, PARAMETERS)["top_excursion_v"]
+        assert figure == pytest.approx(0.1 if spike > 1 else 0.05, abs=1e-9)
+
+
+def test_excursion_ignores_operating_point():
+    time, waves = bench()
+    waves["v(topp)"] = waves["v(topp)"].copy()
+    waves["v(topp)"][0] = -0.3
+    figure = tran.track_figures(time, waves, PARAMETERS)["top_excursion_v"]
+    assert figure == pytest.approx(-0.45, abs=0.01)
 
 
 def test_settle_known():

@@ -5,6 +5,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -23,7 +24,6 @@ CODES = [51, 153, 256, 358, 460, 563, 665, 767, 870, 972]
 # -10 mV, through calibration and conversion alike. Without a real offset to
 # trim, a miswired trim bus would still end at word 31 and convert as well as
 # a good one.
-OFFSET_DEVICE = "@m.xdut.xcmp.xpre.xm1.msky130_fd_pr__nfet_01v8[delvto]"
 RUNS = [
     ([51, 460, 870],  0.010),
     ([153, 563, 972], -0.010),
@@ -32,19 +32,93 @@ RUNS = [
 ]
 MOST_CODES = 5
 
+# The shifted device is found by its nets in the comparator at this instance,
+# as an extraction renumbers it and may draw it as several fingers.
+COMPARATOR = "xdut.xcmp"
+
 PARENTS = ["build/logic/sar_ctrl.spice", "design/pamsac.spice"]
+
+TOP_PLATES = ["v(xdut.topp)", "v(xdut.topn)"]
+CPU_TIME   = re.compile(r"^Transient analysis time = (\S+)\s*$", re.MULTILINE)
+
+
+# ------------------------------------------------------------------------------
+# Input device of the comparator
+# ------------------------------------------------------------------------------
+def subcircuits(text):
+    """Ports and body lines of every subcircuit, continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    found, name = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            name = words[1]
+            found[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(words)
+    return found
+
+
+def input_devices(cells, gate, drain):
+    """Paths and widths of the comparator's nfets from gate to drain."""
+    if "comparator" not in cells:
+        raise conversion.MeasureError("the netlist holds no comparator subcircuit")
+    found = []
+
+    def walk(cell, nets, path):
+        for words in cells[cell][1]:
+            if not words[0].startswith("x"):
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            model, nodes = nodes[-1], [nets.get(node, ".".join(path + [node])) for node in nodes[:-1]]
+            if model in cells:
+                walk(model, dict(zip(cells[model][0], nodes)), path + [words[0]])
+            elif model.startswith("sky130_fd_pr__nfet") and len(nodes) == 4:
+                if nodes[1] == gate and drain in (nodes[0], nodes[2]):
+                    width = re.search(r"(?:^|\s)w=([0-9.e+-]+)", " ".join(words))
+                    found.append((".".join(path + [words[0], "m" + model]),
+                                  float(width.group(1)) if width else 0.0))
+
+    ports = cells["comparator"][0]
+    walk("comparator", dict(zip(ports, ports)), [])
+    return found
+
+
+def offset_devices(text):
+    """The @ paths of delvto on the preamp's inp device, each finger."""
+    cells = subcircuits(text)
+    plus = input_devices(cells, "inp", "xp")
+    minus = input_devices(cells, "inn", "xn")
+    if not plus:
+        raise conversion.MeasureError("the comparator has no nfet from inp to xp")
+    widths = (sum(width for _, width in plus), sum(width for _, width in minus))
+    if len(plus) != len(minus) or abs(widths[0] - widths[1]) > 0.01 * widths[1]:
+        raise conversion.MeasureError(
+            f"the inp device has {len(plus)} fingers of {widths[0]:g} um in all, the inn device "
+            f"{len(minus)} of {widths[1]:g} um")
+    return [f"@m.{COMPARATOR}.{path}[delvto]" for path, _ in plus]
 
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def deck_text(codes, header, netlist, offset):
+def deck_text(codes, header, netlist, offset, devices):
     stimulus = (ROOT / "sim/adc/tran.spi").read_text().splitlines()
     if "set num_threads=1" not in stimulus:
         raise conversion.MeasureError("tran.spi has no control block to shift the offset in")
     at = stimulus.index("set num_threads=1") + 1
-    stimulus[at:at] = [f"let shifted = {OFFSET_DEVICE} + {offset}",
-                       f"alter {OFFSET_DEVICE} = $&shifted"]
+    stimulus[at:at] = [line for device in devices
+                       for line in (f"let shifted = {device} + {offset}", f"alter {device} = $&shifted")]
     lines = [f"* PAMSAC whole converter, codes {' '.join(map(str, codes))}",
              f".include {header}", f".include {netlist}"]
     for parent in PARENTS:
@@ -62,11 +136,12 @@ def deck_text(codes, header, netlist, offset):
 
 def simulate(run_dir, header, netlist):
     """Starts every run, waits for all, and returns their folders."""
+    devices = offset_devices(pathlib.Path(netlist).read_text())
     folders, processes = [], []
     for index, (codes, offset) in enumerate(RUNS):
         folder = pathlib.Path(run_dir) / f"run{index}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck_text(codes, header, netlist, offset))
+        (folder / "run.sp").write_text(deck_text(codes, header, netlist, offset, devices))
         log = open(folder / "run.log", "w")
         processes.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                            stdout=log, stderr=subprocess.STDOUT), log))
@@ -88,6 +163,20 @@ def simulate(run_dir, header, netlist):
 # ------------------------------------------------------------------------------
 # Figures of all runs
 # ------------------------------------------------------------------------------
+def top_excursion(traces, vdd):
+    """How far either top plate leaves the rails, negative while inside them."""
+    return max(max(float(np.max(traces[name])) - vdd, -float(np.min(traces[name])))
+               for name in TOP_PLATES)
+
+
+def cpu_minutes(text):
+    """CPU time of a run's transient, from its rusage line."""
+    found = CPU_TIME.findall(text)
+    if len(found) != 1:
+        raise conversion.MeasureError(f"the run log holds {len(found)} transient times, not one")
+    return float(found[0]) / 60
+
+
 def combine(results, vref):
     """One figure set from the figures, codes and inputs of every run."""
     figures = [result[0] for result in results]
@@ -118,12 +207,16 @@ def main():
     vref = float(os.environ["SIGNOFF_VREF"])
     try:
         folders = simulate(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        results = []
+        results, excursions, minutes = [], [], []
         for folder in folders:
-            time, traces = conversion.read_raw(str(folder / "adc.raw"), conversion.TRACES)
+            time, traces = conversion.read_raw(str(folder / "adc.raw"), conversion.TRACES + TOP_PLATES)
             results.append(conversion.convert_records(time, traces, vdd, vref))
+            excursions.append(top_excursion(traces, vdd))
+            minutes.append(cpu_minutes((folder / "run.log").read_text(errors="replace")))
         figures, codes, inputs = combine(results, vref)
-    except (conversion.MeasureError, KeyError, OSError) as error:
+        figures["top_excursion_v"] = max(excursions)
+        figures["run_cpu_min"] = max(minutes)
+    except (conversion.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"adc bench failed: {error}", file=sys.stderr)
         return 1
     for code, x in sorted(zip(codes, inputs), key=lambda pair: pair[1]):

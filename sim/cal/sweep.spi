@@ -49,10 +49,12 @@ xdacn topn bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0
 +          bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref vss  cap_dac
 xdrvp vss  vss  vss  vss  vss  vss  vss  vss  vss
 +     vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd
++     vss  vss  vss
 +     bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0
 +     blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref vss  dac_driver
 xdrvn vss  vss  vss  vss  vss  vss  vss  vss  vss
 +     vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd
++     vss  vss  vss
 +     bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0
 +     bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref vss  dac_driver
 

@@ -49,10 +49,12 @@ xdacn topn bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0
 +          bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref vss  cap_dac
 xdrvp vss  vss  vss  vss  vss  vss  vss  vss  vss
 +     vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd
++     vss  vss  vss
 +     bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0
 +     blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref vss  dac_driver
 xdrvn vss  vss  vss  vss  vss  vss  vss  vss  vss
 +     vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd  vdd
++     vss  vss  vss
 +     bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0
 +     bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref vss  dac_driver
 
@@ -87,7 +89,8 @@ xdut  topp topn clk  t5   t4   t3   t2   t1   t0   outp outn vdd  vss  comparato
 clp   outp vss  20f
 cln   outn vss  20f
 
-.save v(outp) v(xdut.sp) v(xdut.sn)
+.save v(clk) v(outp) v(xdut.sp) v(xdut.sn)
+.ic   v(outp)=0 v(outn)={vdd}
 
 .csparam half       = {vdd/2}
 .csparam vhigh      = {vdd}
@@ -222,6 +225,57 @@ while phase lt 3
 end
 
 * ------------------------------------------------------------------------------
+* Phase 3 resolution at the trimmed threshold
+* ------------------------------------------------------------------------------
+* Held samples 0.9 mV above and below the offset just found, at the trim word
+* and sampling set by the last run of phase 2. The SR latch starts every run
+* with outp low (.ic below), so the sample above moves it and is timed from
+* the clock edge to outp. The sample below leaves it, so it is timed to the
+* latch output and given the SR latch delay of the first.
+let resolve_wrong = 0
+let overdrive     = 0.9e-3
+let delay_above   = -1
+let delay_below   = -1
+let sr_delay      = -1
+foreach sign 1 -1
+  let vtest = offset_post + $sign*overdrive
+  let vp = vcm + vtest/2
+  let vn = vcm - vtest/2
+  alter vsp dc = $&vp
+  alter vsn dc = $&vn
+  tran 100p $&tlong
+  let runs   = runs + 1
+  let lowest = (v(xdut.sp) + v(xdut.sn) - abs(v(xdut.sp) - v(xdut.sn)))/2
+  let tclk   = -1
+  let tset   = -1
+  meas tran tclk when v(clk)=$&half rise=1
+  meas tran tset when lowest=$&half fall=1 from=$&tclk
+  if (tclk lt 0) or (tset lt 0)
+    echo "cal: no decision at the trimmed offset plus $sign times 0.9 mV"
+    quit 1
+  end
+  let decision = v(outp)[length(v(outp)) - 1] gt half
+  let resolve_wrong = resolve_wrong + (decision ne ($sign gt 0))
+  if $sign gt 0
+    let tout = -1
+    meas tran tout when v(outp)=$&half rise=1 from=$&tclk
+    if tout lt 0
+      echo "cal: the SR latch did not move at the trimmed offset plus 0.9 mV"
+      quit 1
+    end
+    let delay_above = tout - tclk
+    let sr_delay    = tout - tset
+  else
+    let delay_below = tset - tclk + sr_delay
+  end
+  destroy all
+end
+let resolve_ns = 1e9*delay_above
+if delay_below gt delay_above
+  let resolve_ns = 1e9*delay_below
+end
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 if undecided gt 3
@@ -234,6 +288,8 @@ let offset_lsb         = offset_post/lsb
 echo "offset_pretrim_lsb = $&offset_pretrim_lsb"
 echo "trim_code = $&trim_code"
 echo "offset_lsb = $&offset_lsb"
+echo "resolve_ns = $&resolve_ns"
+echo "resolve_wrong = $&resolve_wrong"
 echo "runs = $&runs"
 echo "undecided = $&undecided"
 .endc

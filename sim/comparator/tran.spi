@@ -16,7 +16,9 @@ vss   vss  0    0
 * Input through the source onto top-plate loads
 * ------------------------------------------------------------------------------
 * Decisions fire at periods 1 to 6 with alternating signs - + - + - +, so the
-* SR latch moves at every one. The input changes mid reset phase.
+* SR latch moves at every one. The input changes mid reset phase. The control
+* block centres the +-0.9 mV on the comparator's own threshold at this word,
+* found first by a binary search of single decisions.
 vsp   srcp 0    pwl(0 {vcm-vin/2}
 +                   {1.75*period} {vcm-vin/2} {1.75*period+tedge} {vcm+vin/2}
 +                   {2.75*period} {vcm+vin/2} {2.75*period+tedge} {vcm-vin/2}
@@ -73,8 +75,55 @@ cln   outn vss  20f
 * ------------------------------------------------------------------------------
 .csparam period = {period}
 .csparam half   = {vdd/2}
+.csparam vcm    = {vcm}
+.csparam vin    = {vin}
+.csparam tedge  = {tedge}
 
 .control
+* ------------------------------------------------------------------------------
+* Threshold at this word
+* ------------------------------------------------------------------------------
+let low   = -8m
+let high  = 8m
+let tread = 1.45*period
+let step  = 0
+while step lt 11
+  let vtest = (low + high)/2
+  let vp = vcm + vtest/2
+  let vn = vcm - vtest/2
+  alter @vsp[pwl] = [ 0 $&vp 1 $&vp ]
+  alter @vsn[pwl] = [ 0 $&vn 1 $&vn ]
+  tran 20p $&tread
+  let vout = v(outp)[length(v(outp)) - 1]
+  if vout gt half
+    let high = vtest
+  else
+    let low = vtest
+  end
+  destroy all
+  let step = step + 1
+end
+let threshold = (low + high)/2
+
+* ------------------------------------------------------------------------------
+* Alternating decisions at the threshold plus and minus vin
+* ------------------------------------------------------------------------------
+let pl = vcm + (threshold - vin)/2
+let ph = vcm + (threshold + vin)/2
+let nl = vcm - (threshold - vin)/2
+let nh = vcm - (threshold + vin)/2
+let t1  = 1.75*period
+let t2  = 2.75*period
+let t3  = 3.75*period
+let t4  = 4.75*period
+let t5  = 5.75*period
+let t1e = t1 + tedge
+let t2e = t2 + tedge
+let t3e = t3 + tedge
+let t4e = t4 + tedge
+let t5e = t5 + tedge
+alter @vsp[pwl] = [ 0 $&pl $&t1 $&pl $&t1e $&ph $&t2 $&ph $&t2e $&pl $&t3 $&pl $&t3e $&ph $&t4 $&ph $&t4e $&pl $&t5 $&pl $&t5e $&ph ]
+alter @vsn[pwl] = [ 0 $&nl $&t1 $&nl $&t1e $&nh $&t2 $&nh $&t2e $&nl $&t3 $&nl $&t3e $&nh $&t4 $&nh $&t4e $&nl $&t5 $&nl $&t5e $&nh ]
 let tstop = 7*period
 tran 20p $&tstop
 
@@ -114,7 +163,9 @@ while k le 6
   let k = k + 1
 end
 
-let delay_ns = 1e9*slowest
+let delay_ns     = 1e9*slowest
+let threshold_mv = 1e3*threshold
+echo "threshold_mv = $&threshold_mv"
 echo "delay_ns = $&delay_ns"
 .endc
 .end

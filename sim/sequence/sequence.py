@@ -14,6 +14,7 @@ import pathlib
 # (differential in LSB), compares with the cal switches closed at a trim word,
 # or compares the held sample moved by the DAC (move in LSB, P minus N).
 BITS        = 9
+RANGE_BITS  = (6, 5, 2)     # their pull-ups follow the decisions, as after the release
 WORD        = 32
 RULE        = "* " + "=" * 78
 SECTION     = "* " + "-" * 78
@@ -24,7 +25,9 @@ def schedule():
     slots = [("idle",)]
 
     # calibration, inputs tied to VREF
-    for word in (32,) * 5 + (31,) * 5 + (32, 31, 32, 31):
+    # Words two steps either side of mid-scale, so that the drawn core's own
+    # offset at word 32 (up to one step) does not decide them.
+    for word in (34,) * 5 + (30,) * 5 + (34, 30, 34, 30):
         slots.append(("cal", word))
 
     # held zero, same sign repeated and alternating
@@ -41,9 +44,7 @@ def schedule():
     for move in (-52, 192, 70, 9, -22, -7, 1, -3, -1, 52, -192, -70, -9, 22, 7, -1, 3, 1):
         slots.append(("move", move))
 
-    # held half LSB, smallest inputs of both signs
-    # Word 32 leaves about 0.3 LSB against outp = 1, so +0.5 LSB keeps its
-    # sign by a small margin.
+    # held half LSB above the threshold, smallest inputs of both signs
     slots.append(("sample", 0.5))
     for move in (0, 0, 0, -1, -1, -1, 0, -1, 0, -1, 10, 0, -10, -1, 20, 0, -20, -1):
         slots.append(("move", move))
@@ -122,7 +123,7 @@ def input_pwl(slots, sign):
     held = [0.0]
     for slot in slots[1:]:
         held.append(slot[1] if slot[0] == "sample" else held[-1])
-    return pwl(held, "1n", "lsb/2", base=f"vcm{sign}")
+    return pwl(held, "1n", "lsb/2", base=f"vcm{sign}vthr/2{sign}")
 
 
 # ------------------------------------------------------------------------------
@@ -143,6 +144,7 @@ def deck():
     add("")
     add(".param period = {1/fclk}")
     add(".param lsb    = {2*vref/1024}")
+    add(".param vthr   = 0")
     add("")
 
     add(SECTION)
@@ -193,10 +195,12 @@ def deck():
         low = " ".join(f"bl{side}{bit}" for bit in reversed(range(BITS)))
         dhigh = " ".join(f"d{side}h{bit}" for bit in reversed(range(BITS)))
         dlow = " ".join(f"d{side}l{bit}" for bit in reversed(range(BITS)))
+        pullup = " ".join(f"d{side}h{bit}" for bit in RANGE_BITS)
         add(f"xdac{side} top{side} {high}")
         add(f"+      {low} vref vss  cap_dac")
         add(f"xdrv{side} {dhigh}")
         add(f"+      {dlow}")
+        add(f"+      {pullup}")
         add(f"+      {high}")
         add(f"+      {low} vref vss  dac_driver")
     add("")
@@ -231,8 +235,36 @@ def deck():
     add(".csparam period = {period}")
     add(".csparam half   = {vdd/2}")
     add(".csparam swing  = {0.6*vdd}")
+    add(".csparam lsb    = {2*vref/1024}")
     add("")
     add(".control")
+    probe = next(index for index, slot in enumerate(slots) if slot[0] == "sample") + 1
+    if slots[probe][0] != "move":
+        raise SystemExit("the first sample must be followed by a move")
+    add("* The held inputs are taken from the comparator's own threshold, so that")
+    add("* the half-LSB inputs test the comparator and not its offset at this word.")
+    add("* Each search run ends with the first decision on a held sample.")
+    add("let low    = -4*lsb")
+    add("let high   = 4*lsb")
+    add(f"let tprobe = {probe + 1}*period")
+    add("let step   = 0")
+    add("while step lt 8")
+    add("  let vtest = (low + high)/2")
+    add("  alterparam vthr = $&vtest")
+    add("  reset")
+    add("  tran 100p $&tprobe")
+    add("  if v(outp)[length(v(outp)) - 1] gt half")
+    add("    let high = vtest")
+    add("  else")
+    add("    let low = vtest")
+    add("  end")
+    add("  destroy all")
+    add("  let step = step + 1")
+    add("end")
+    add(f"let threshold = (low + high)/2 + {slots[probe][1]}*lsb")
+    add("alterparam vthr = $&threshold")
+    add("reset")
+    add("")
     stop = len(slots)
     add(f"let tstop = {stop}*period")
     add("* Keep trtol at its default and the step at 100 ps or less. A decision rests")
@@ -308,6 +340,8 @@ def deck():
     add("")
     add("let decisions  = count")
     add("let slowest_ns = slowest")
+    add("let threshold_lsb = threshold/lsb")
+    add("echo \"threshold_lsb = $&threshold_lsb\"")
     add("echo \"decisions = $&decisions\"")
     add("echo \"wrong = $&wrong\"")
     add("echo \"undecided = $&undecided\"")

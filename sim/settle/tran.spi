@@ -47,9 +47,9 @@ xcaln  topn vref 0  vdd 0     cal_switch
 * arrays, every other bottom plate static at its reset level
 xdacp  topp bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0 blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref 0 cap_dac
 xdacn  topn bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0 bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref 0 cap_dac
-xdrvp  dhp8 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xdrvp  dhp8 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0
 +      bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0 blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref 0 dac_driver
-xdrvn  0 0 0 0 0 0 0 0 0 dln8 vdd vdd vdd vdd vdd vdd vdd vdd
+xdrvn  0 0 0 0 0 0 0 0 0 dln8 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0
 +      bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0 bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref 0 dac_driver
 
 * comparator input stand-in, two 4/0.5 gates per side with the channel at ground

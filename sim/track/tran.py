@@ -14,10 +14,11 @@ from spicelib import RawRead
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-HOLD_DELAY    = 100e-9      # held value read this long after the switch opens
-TRACK_MARGIN  = 2e-9        # tracking error read this long before it opens
-STEP_SAMPLES  = 2           # conversions of the full-scale step ahead of the tone
-CODES         = 1024
+HOLD_DELAY        = 100e-9        # held value read this long after the switch opens
+TRACK_MARGIN      = 2e-9          # tracking error read this long before it opens
+STEP_SAMPLES      = 2             # conversions of the full-scale step ahead of the tone
+CODES             = 1024
+STATIC_GAIN_RANGE = (0.5, 1.2)    # the range units attenuate the held value by under 10 %
 
 
 class BenchError(RuntimeError):
@@ -82,7 +83,7 @@ def fit_tone(instants, values, frequency):
 
 
 def track_figures(time, waves, parameters):
-    """Gain error (%), harmonics (mV rms) and step settling (LSB) of the held differential samples."""
+    """Gain error (%), harmonics (mV rms), step settling (LSB) and top-plate excursion (V)."""
     enable = waves["v(en)"]
     held = waves["v(topp)"] - waves["v(topn)"]
     source = waves["v(srcp)"] - waves["v(srcn)"]
@@ -100,10 +101,23 @@ def track_figures(time, waves, parameters):
     step_edge = edges[STEP_SAMPLES - 1] - TRACK_MARGIN
     tracking = np.interp(step_edge, time, held) - np.interp(step_edge, time, source)
 
+    # The range units attenuate the held value by design, so every held sample
+    # is divided by the static gain of the two step samples of the same run.
+    # The gain error is then the tone's gain against the static gain, and the
+    # harmonics are referred to the input.
+    steps = edges[:STEP_SAMPLES]
+    step_held = np.interp(steps + HOLD_DELAY, time, held)
+    step_input = np.interp(steps, time, source)
+    if abs(step_input[0] - step_input[-1]) < 0.5 * parameters["tone_vpp"]:
+        raise BenchError("the step samples see no full-scale step")
+    static_gain = (step_held[0] - step_held[-1]) / (step_input[0] - step_input[-1])
+    if not STATIC_GAIN_RANGE[0] < static_gain < STATIC_GAIN_RANGE[1]:
+        raise BenchError(f"static gain {static_gain:.4g} is outside {STATIC_GAIN_RANGE}")
+
     # The gain is the held phasor projected on the input's phasor at the same
-    # instants, so a swapped pair reads -200 % and not 0 %.
+    # instants, so an inverted tone reads -200 % and not 0 %.
     instants = edges[STEP_SAMPLES:]
-    samples = np.interp(instants + HOLD_DELAY, time, held)
+    samples = np.interp(instants + HOLD_DELAY, time, held) / static_gain
     inputs = np.interp(instants, time, source)
     frequency = parameters["tone_frequency"]
     held_phasor, _, residual = fit_tone(instants, samples, frequency)
@@ -112,10 +126,18 @@ def track_figures(time, waves, parameters):
     if abs(abs(input_phasor) / ideal - 1) > 0.01:
         raise BenchError(f"input tone is {abs(input_phasor):.4g} V, not {ideal:.4g} V")
     gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
+
+    # Excursion from the first sample on, because until then the plates are
+    # still charging from an operating point that no conversion sees.
+    running = time >= edges[0]
+    plates = np.concatenate([waves["v(topp)"][running], waves["v(topn)"][running]])
+    excursion = max(plates.max() - parameters["vdd"], -plates.min())
     return {
         "gain_error_pct": 100 * (gain - 1),
         "harm_mv": 1e3 * np.sqrt(np.mean(residual ** 2)),
         "settle_lsb": abs(tracking) / lsb,
+        "static_gain": static_gain,
+        "top_excursion_v": excursion,
     }
 
 
@@ -129,7 +151,7 @@ def main(argv=None):
     parser.add_argument("--deck", type=pathlib.Path, default=folder / "run.sp")
     arguments = parser.parse_args(argv)
     try:
-        parameters = deck_parameters(arguments.deck, ("tone_frequency", "tone_vpp", "samples", "vref"))
+        parameters = deck_parameters(arguments.deck, ("tone_frequency", "tone_vpp", "samples", "vref", "vdd"))
         time, waves = read_waveforms(arguments.raw, ("v(en)", "v(topp)", "v(topn)", "v(srcp)", "v(srcn)"))
         figures = track_figures(time, waves, parameters)
     except (BenchError, OSError) as error:

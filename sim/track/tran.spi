@@ -1,6 +1,6 @@
 * PAMSAC track bench, sampled error of a near-Nyquist tone
 * ==============================================================================
-* tran.spi  Sample switches on the DAC load, -1 dBFS tone
+* tran.spi  Sample and range switches on the DAC load, full-scale tone
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -11,7 +11,7 @@
 * and the third and fifth harmonics fall one and two cycles away from the
 * fundamental in the fit.
 .param tone_frequency    = 497.802734375e3
-.param tone_vpp          = 1.6
+.param tone_vpp          = 1.8
 .param step_vpp          = 1.8
 .param samples           = 228
 .param conversion_cycles = 14
@@ -19,6 +19,7 @@
 .param conversion        = {conversion_cycles/fclk}
 .param track             = {track_cycles/fclk}
 .param track_start       = 10n
+.param track_end         = {track_start+track}
 .param tone_start        = {2*conversion}
 .param stop              = {(samples+2)*conversion}
 
@@ -37,10 +38,11 @@ vtonen srcn   stepn  sin(0 {-tone_vpp/4} {tone_frequency} {tone_start})
 rinp   srcp   inp    {rin}
 rinn   srcn   inn    {rin}
 
-* track enable, three clock cycles in every conversion
+* sample line, three clock cycles in every conversion
 vtrack tracks 0      pulse(0 {vdd} {track_start} {tedge} {tedge} {track-tedge} {conversion})
 rtrack tracks trackr {rclk}
-xtrack trackr 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+xtrack     trackr 0 0 vdd vdd sample sky130_fd_sc_hd__buf_1     $ drive of the controller's dfrtp_1
+xsamplebuf sample 0 0 vdd vdd en     sky130_fd_sc_hd__clkbuf_4   $ as at the top level
 
 * ------------------------------------------------------------------------------
 * Device under test
@@ -50,27 +52,110 @@ xswn   inn  topn en vdd 0     sample_switch
 xcalp  topp vref 0  vdd 0     cal_switch
 xcaln  topn vref 0  vdd 0     cal_switch
 
-* arrays, bottom plates held at their reset levels
+* range units and their timing, decisions at reset
+xtiming  en  0 0 0 0 0 0 range uhp6 uhp5 uhp2 uhn6 uhn5 uhn2 vdd 0 range_timing
+xrangep6 inp bhp6 range vdd 0  range_switch
+xrangep5 inp bhp5 range vdd 0  range_switch
+xrangep2 inp bhp2 range vdd 0  range_switch
+xrangen6 inn bhn6 range vdd 0  range_switch
+xrangen5 inn bhn5 range vdd 0  range_switch
+xrangen2 inn bhn2 range vdd 0  range_switch
+
+* arrays, the other bottom plates held at their reset levels
 xdacp  topp bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0 blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref 0 cap_dac
 xdacn  topn bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0 bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref 0 cap_dac
-xdrvp  0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xdrvp  0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd uhp6 uhp5 uhp2
 +      bhp8 bhp7 bhp6 bhp5 bhp4 bhp3 bhp2 bhp1 bhp0 blp8 blp7 blp6 blp5 blp4 blp3 blp2 blp1 blp0 vref 0 dac_driver
-xdrvn  0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd
+xdrvn  0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd uhn6 uhn5 uhn2
 +      bhn8 bhn7 bhn6 bhn5 bhn4 bhn3 bhn2 bhn1 bhn0 bln8 bln7 bln6 bln5 bln4 bln3 bln2 bln1 bln0 vref 0 dac_driver
 
 * comparator inputs as load, held in reset as while tracking (trim word 32)
 xcmp   topp topn 0 vdd 0 0 0 0 0 cmpp cmpn vdd 0 comparator
 
+* estimated wire loads, as at the top level
+cw_sample sample 0  3f
+cw_en     en     0  6f
+cw_range  range  0  9f
+cw_uhp6   uhp6   0  3f
+cw_uhp5   uhp5   0  3f
+cw_uhp2   uhp2   0  3f
+cw_uhn6   uhn6   0  3f
+cw_uhn5   uhn5   0  3f
+cw_uhn2   uhn2   0  3f
+cw_bhp6   bhp6   0  1f
+cw_bhp5   bhp5   0  1f
+cw_bhp2   bhp2   0  1f
+cw_bhn6   bhn6   0  1f
+cw_bhn5   bhn5   0  1f
+cw_bhn2   bhn2   0  1f
+
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
+.csparam track_end = {track_end}
 .options reltol=1e-4 method=gear
 .tran 1n {stop} 0 20n
-.save v(topp) v(topn) v(en) v(srcp) v(srcn)
+.save v(topp) v(topn) v(en) v(srcp) v(srcn) v(vdd) v(range) v(xswp.enb) v(xrangep6.enb)
++     v(uhp6) v(uhn6)
 
 .control
 run
 set filetype=binary
 write track.raw v(topp) v(topn) v(en) v(srcp) v(srcn)
+
+* break before make at the first sample
+* A gate starts to change once its control is 10 % of the supply away from
+* the rail it leaves, and is off once the control is within 10 % of its off
+* rail.
+meas tran supply     find v(vdd) at=1n
+let low   = 0.1*supply
+let half  = 0.5*supply
+let high  = 0.9*supply
+let first = track_end - 10n
+meas tran opened     when v(en)=half            fall=1 from=$&first
+meas tran sample_n   when v(en)=low             fall=1 from=$&first
+meas tran sample_p   when v(xswp.enb)=high      rise=1 from=$&first
+meas tran range_n0   when v(range)=high         fall=1 from=$&first
+meas tran range_p0   when v(xrangep6.enb)=low   rise=1 from=$&first
+meas tran range_n    when v(range)=low          fall=1 from=$&first
+meas tran range_p    when v(xrangep6.enb)=high  rise=1 from=$&first
+meas tran drive_6    when v(uhp6)=high          fall=1 from=$&first
+let sample_off   = (sample_n + sample_p + abs(sample_n - sample_p))/2 - opened
+let range_start  = (range_n0 + range_p0 - abs(range_n0 - range_p0))/2 - opened
+let range_off    = (range_n + range_p + abs(range_n - range_p))/2 - opened
+let drive_start  = drive_6 - opened
+let gate_margin  = range_start - sample_off
+let drive_margin = drive_start - range_off
+
+* release before the range gates close, at the next track start
+let next = opened + 200n
+meas tran closed     when v(en)=half            rise=1 from=$&next
+meas tran release_p6 when v(uhp6)=high          rise=1 from=$&next
+meas tran release_n6 when v(uhn6)=high          rise=1 from=$&next
+meas tran range_c0   when v(range)=low          rise=1 from=$&next
+meas tran range_c1   when v(xrangep6.enb)=high  fall=1 from=$&next
+let release_off    = (release_p6 + release_n6 + abs(release_p6 - release_n6))/2 - closed
+let range_close    = (range_c0 + range_c1 - abs(range_c0 - range_c1))/2 - closed
+let release_margin = range_close - release_off
+
+* figures in ns
+let sample_off_ns     = 1e9*sample_off
+let range_start_ns    = 1e9*range_start
+let range_off_ns      = 1e9*range_off
+let drive_start_ns    = 1e9*drive_start
+let gate_margin_ns    = 1e9*gate_margin
+let drive_margin_ns   = 1e9*drive_margin
+let release_off_ns    = 1e9*release_off
+let range_close_ns    = 1e9*range_close
+let release_margin_ns = 1e9*release_margin
+echo "sample_off_ns = $&sample_off_ns"
+echo "range_start_ns = $&range_start_ns"
+echo "range_off_ns = $&range_off_ns"
+echo "drive_start_ns = $&drive_start_ns"
+echo "gate_margin_ns = $&gate_margin_ns"
+echo "drive_margin_ns = $&drive_margin_ns"
+echo "release_off_ns = $&release_off_ns"
+echo "range_close_ns = $&range_close_ns"
+echo "release_margin_ns = $&release_margin_ns"
 .endc
 .end
