@@ -13,6 +13,14 @@ inverters supplied from the 0.9 V reference move the bottom plates. Every capaci
 in two halves, one reset at VREF and one at ground, so the top plates keep their common mode through the
 conversion and the comparator decides at the common mode at which it was trimmed.
 
+The input is sampled on the whole top-plate capacitance, array and parasitic, while a bottom-plate step
+moves the top plate by its share of that same total, so an array alone would span less than the 0.9 V
+reference. The VREF halves of bits 6, 5 and 2 (100 half units a side) are therefore range units: while
+tracking, their bottom plates follow their own side's input through a small transmission gate, and after
+the sample they return to VREF. They hold no charge at the sampling instant, so the input is taken on the
+total less their capacitance, which covers the parasitic at every corner and restores the full scale.
+Their return is purely differential, because their reset level equals the input common mode.
+
 At every reset release the controller ties both top plates to VREF and binary-searches a 6-bit trim word,
 deciding each bit by a majority of five comparisons. The word switches MOS capacitors onto one preamplifier
 output or the other, so the faster side is slowed until both outputs fall together. The controller is a
@@ -72,6 +80,9 @@ one clock (71 ns) apart and keep them so until the next reset.
 The controller works on the rising edge of CLK. The comparator clock is the inverted CLK gated by a
 registered enable, so the comparator fires at the falling edge and its SR latch holds the decision until the
 next rising edge stores it. One conversion takes the 14 cycles below, one after the other without a gap.
+The order at the end of tracking is set by kit delay cells (about 2 ns a step at ss, -40 C, against
+turn-off times under 0.5 ns). At the start of tracking the range units' pull-ups are released before the
+range gates close.
 
 .. list-table::
    :header-rows: 1
@@ -80,9 +91,11 @@ next rising edge stores it. One conversion takes the 14 cycles below, one after 
    * - Cycle
      - Action
    * - 0 to 2
-     - sample switches on, bottom plates at their reset levels (track, 214 ns)
+     - sample switches on, range units' bottom plates on their own side's input, the other bottom plates
+       at their reset levels (track, 214 ns)
    * - 3
-     - switches open at the rising edge, MSB decision at the falling edge
+     - sample switches open at the rising edge, then the range gates, then the range units' drivers
+       return them to VREF; MSB decision at the falling edge
    * - 4 to 12
      - each rising edge stores the last decision and switches one capacitor pair, next decision at the falling edge
    * - 13

@@ -109,3 +109,73 @@ against the design as built, and the table below keeps the outcome.
      - The datasheet requires an I/Q pair to take RST_N from one shared synchroniser, released with setup
        and hold met at both converters; assertion stays asynchronous.
      - datasheet, port table
+
+3 Findings on the first landing
+===============================
+
+The first landing was run whole, its netlists were read, and one whole-converter run at tt was plotted. The
+table below keeps each finding, with the fix and the row or run that covers it. L4 and L10 belong to the
+model and the bench layout, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The fitted full scale was 0.826 V at ff and at most 0.86 V, because the input is sampled on Ct + Cp
+       while a bottom-plate step moves the top plate by VREF Ci / (Ct + Cp). A 1.8 Vpp tone clipped on
+       every peak.
+     - serious
+     - Range units: the VREF halves of bits 6, 5 and 2 (100 half units a side) follow their own side's
+       input through a small transmission gate while tracking and return to VREF after the sample.
+     - adc_range (at least 0.90 V) at tt, ss and ff
+   * - L2
+     - The track bench drove a 1.6 Vpp tone, below full scale, where the gate's resistance kink is
+       not reached.
+     - serious
+     - The track bench takes the 1.80 Vpp tone with the range units and their return, referred to the
+       input through the static gain of the same run. A fourth sizing of the gate was recorded.
+     - track_harmonics (missed, listed in signoff/pending) and track_gain at ss, 85 C; crossings at sf
+       and fs in doc/crossings.rst
+   * - L3
+     - The noise bench built its own preamplifier, trim array and latch, so it would stay on the
+       schematic once the comparator was drawn.
+     - moderate
+     - A command bench copies the simulated comparator from the run's netlist with xp and xn as ports
+       and holds them there; the run's deck names the netlist it included.
+     - comparator_noise on the extracted comparator at tt, ss and ff
+   * - L5
+     - Twelve whole-converter runs shared the machine with the other benches and came near their
+       time-out.
+     - moderate
+     - The CPU time of every converter run is printed (run_cpu_min) and the CI wall time recorded.
+     - README, CI wall time and run_cpu_min
+   * - L6
+     - Range units on ground halves would pull both top plates down by about 40 mV, away from the
+       common mode of the trim.
+     - serious
+     - Range units are taken from VREF halves only.
+     - adc_offset_trimmed at tt, ss and ff
+   * - L7
+     - Range units counted against the typical MIM unit fall short at the cap-low corner.
+     - serious
+     - 100 half units, counted at ff, where the fitted full scale is lowest.
+     - adc_range at ff
+   * - L8
+     - A range unit returning before the sample gate is off kicks the top plate through the closing
+       switch.
+     - serious
+     - Kit delay cells order the edges: sample switches off, range gates off, then the drivers
+       enabled; at the start of tracking the pull-ups are released before the range gates close.
+     - track bench, which prints each margin; track_top_excursion and adc_top_excursion
+   * - L9
+     - A slip in the comparator schematic alone never reaches the extracted netlist, so trim_polarity
+       would go uncaught.
+     - serious
+     - The fault patches the schematic and the layout script alike and reruns the script.
+     - the faults check on cal_offset_typical

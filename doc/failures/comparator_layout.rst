@@ -31,9 +31,22 @@ The extracted preamplifier outputs carry about 36 fF of wiring, where the
 schematic's estimate was 68 fF, so each trim unit weighs more. With the
 0.42/0.23 um unit the largest step was 1.58 mV at ss, 85 C against 1.32 mV
 (0.75 LSB), while the range at ss, -40 C was 29.0 mV. The range and the step
-scale together with the unit, so the unit length was cut to the value that
-leaves the same share of margin on both. At 0.18 um the figures were 20.4 mV
-and 1.17 mV; the unit is now 0.19 um.
+scale together with the unit, so the unit length was cut. The trim bench at
+ss gave the figures below (extracted comparator, no mismatch).
+
+=============  ===============  ==============
+Unit length    Range at -40 C   Step at 85 C
+=============  ===============  ==============
+0.23 um        28.96 mV         1.578 mV
+0.19 um        22.38 mV         1.297 mV
+0.18 um        20.40 mV         1.172 mV
+=============  ===============  ==============
+
+A length of 0.185 um, between the two, puts the gate edges off the 5 nm grid
+in the layout script, which centres each gate on its finger. The unit is
+0.18 um, because the step sets the residual after calibration, while a
+20 mV range still covers the largest pre-trim offset of the earlier mismatch
+runs (12 mV, schematic) with margin.
 
 4 Fixed trim word in the delay benches
 --------------------------------------

@@ -249,19 +249,24 @@ foreach sign 1 -1
   let tclk   = -1
   let tset   = -1
   meas tran tclk when v(clk)=$&half rise=1
-  meas tran tset when lowest=$&half fall=1 from=$&tclk
-  if (tclk lt 0) or (tset lt 0)
-    echo "cal: no decision at the trimmed offset plus $sign times 0.9 mV"
+  if tclk lt 0
+    echo "cal: no clock edge in the resolution run"
     quit 1
   end
+
+  * A decision not made within the high phase counts as wrong and is timed
+  * to the end of the phase, as the controller would read it.
+  meas tran tset when lowest=$&half fall=1 from=$&tclk
   let decision = v(outp)[length(v(outp)) - 1] gt half
-  let resolve_wrong = resolve_wrong + (decision ne ($sign gt 0))
+  let resolve_wrong = resolve_wrong + ((decision ne ($sign gt 0)) or (tset lt 0))
+  if tset lt 0
+    let tset = tlong
+  end
   if $sign gt 0
     let tout = -1
     meas tran tout when v(outp)=$&half rise=1 from=$&tclk
     if tout lt 0
-      echo "cal: the SR latch did not move at the trimmed offset plus 0.9 mV"
-      quit 1
+      let tout = tlong
     end
     let delay_above = tout - tclk
     let sr_delay    = tout - tset

@@ -1,0 +1,42 @@
+=======================
+PAMSAC corner crossings
+=======================
+
+1 Runs
+======
+
+The benches below were run once outside CI, at crossings of the specification's ranges that the three
+sign-off corners do not reach. ``make crossings`` repeats them. The skewed corners are defined in
+sim/crossings/crossings.toml, which includes signoff/pamsac.toml and adds sf and fs at 1.62 V, 85 C.
+
+2 Results
+=========
+
+The figures are listed below with the command that made each. The track bench runs on the schematic of the
+switches and array; the converter bench on the extracted comparator and the schematic of the other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 22 18
+
+   * - Case
+     - Command
+     - Figure
+     - Outcome
+   * - Sampled error, gate's N and P balance
+     - ``signoff sim sim/crossings/crossings.toml track --corner sf,fs --out build/crossings/track``
+     - harmonics 0.247 mV (sf), 0.277 mV (fs); gain error -0.006 %, +0.001 %; top plates 0.25 V inside
+       the rails; break-before-make margins at least 1.13 ns
+     - harmonics above 0.2 mV, as at ss (0.417 mV); listed in signoff/pending under track_harmonics
+   * - Full scale at the ENOB condition
+     - ``signoff sim signoff/pamsac.toml adc --corner ss --at temp=85 --out build/crossings/adc_ss_hot``
+     - full scale 0.944 V (fitted gain 0.951), against 0.90 V
+     - met; the same run gives dc_error 0.52 LSB and a calibrated offset of 0.51 LSB
+   * - Comparator resolution at ss, 1.62 V, -40 C for the worst calibrated sample
+     - a row of CI: trimmed_resolve in signoff/pamsac.toml, on all 20 mismatch samples of the cal bench
+     - RESOLVE_WORST
+     - RESOLVE_OUTCOME
+
+The resolution case is kept as a project row rather than a one-off run. The cal bench times two held
+samples 0.9 mV either side of each sample's own calibrated offset on the extracted comparator, so the worst
+calibrated sample is the worst of the row.
