@@ -20,3 +20,14 @@ the wrong order still end there. Each run now shifts the threshold of the
 preamplifier's inp device (+10 mV in two runs, -10 mV in the other two) for its
 whole length, and the offset left after the controller's own calibration is a
 figure of its own.
+
+3. Decision errors on the comparator schematic
+----------------------------------------------
+A converter run at ff with the range units in place and the comparator still
+simulated from its schematic (wire estimates already removed, extraction not
+yet listed) gave a DC error of 3.60 LSB and a calibrated offset of 1.73 LSB.
+In that run the held top-plate difference followed the input within 1e-4 of
+its gain at every sample, so the error came from the decisions and not from
+the range units. The same bench on the extracted comparator gives 0.60 LSB
+and -0.48 LSB at ff. The schematic comparator was not examined further,
+because no sign-off bench simulates it now.

@@ -24,11 +24,12 @@ CODES = [51, 153, 256, 358, 460, 563, 665, 767, 870, 972]
 # -10 mV, through calibration and conversion alike. Without a real offset to
 # trim, a miswired trim bus would still end at word 31 and convert as well as
 # a good one.
+# Two runs a corner: a run holds about 2.6 GB, mostly the per-instance models
+# of the continuous kit models, so twelve runs of three corners side by side
+# exceeded the machine's 24 GB and one was killed.
 RUNS = [
-    ([51, 460, 870],  0.010),
-    ([153, 563, 972], -0.010),
-    ([256, 665],      0.010),
-    ([358, 767],      -0.010),
+    ([51, 256, 460, 665, 870],  0.010),
+    ([153, 358, 563, 767, 972], -0.010),
 ]
 MOST_CODES = 5
 
