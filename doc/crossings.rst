@@ -12,7 +12,7 @@ sim/crossings/crossings.toml, which includes signoff/pamsac.toml and adds sf and
 2 Results
 =========
 
-The figures are listed below with the command that made each. The track bench runs on the schematic of the
+The figures are listed below with the command that made each, run on the design of commit fe4c6ec. The track bench runs on the schematic of the
 switches and array; the converter bench on the extracted comparator and the schematic of the other blocks.
 
 .. list-table::
@@ -34,8 +34,8 @@ switches and array; the converter bench on the extracted comparator and the sche
      - met; the same run gives dc_error 0.52 LSB and a calibrated offset of 0.51 LSB
    * - Comparator resolution at ss, 1.62 V, -40 C for the worst calibrated sample
      - a row of CI: trimmed_resolve in signoff/pamsac.toml, on all 20 mismatch samples of the cal bench
-     - RESOLVE_WORST
-     - RESOLVE_OUTCOME
+     - 9.70 ns for the slowest of 20 samples (8.48 ns for the fastest), no wrong or unresolved decision
+     - met against 12 ns in the CI run of commit fe4c6ec
 
 The resolution case is kept as a project row rather than a one-off run. The cal bench times two held
 samples 0.9 mV either side of each sample's own calibrated offset on the extracted comparator, so the worst

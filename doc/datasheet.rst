@@ -113,9 +113,10 @@ toward a low code bit.
 4 Characteristics
 =================
 
-The characteristics below come from the sign-off run of commit 205da75 (2026-12-25). Every figure is from
-the schematic with estimated wire loads (60 fF on each top plate, 2 fF a net plus 1 fF a fanout elsewhere),
-with the kit cells of the controller simulated from their extracted layouts. No block is drawn yet. The
+The characteristics below come from the sign-off run of CI on a clean clone of commit fe4c6ec (2026-12-25).
+The comparator is simulated from the netlist extracted from its layout. The switches, arrays, drivers and
+range timing are schematics with estimated wire loads (60 fF on each top plate, 2 fF a net plus 1 fF a
+fanout elsewhere), and the kit cells of the controller are simulated from their extracted layouts. The
 whole-converter figures run every analog block as transistors and the controller as 298 kit cells.
 
 .. list-table::
@@ -129,74 +130,74 @@ whole-converter figures run every analog block as transistors and the controller
      - Source
    * - DC error after gain fit, ten inputs within +-90% FS
      - tt
-     - 0.83 LSB
+     - 0.68 LSB
      - at most 2 LSB
-     - schematic
+     - transistors
    * - DC error after gain fit, ten inputs within +-90% FS
      - tt, ss, ff
-     - 0.90 LSB worst (ss)
+     - 0.68, 0.50, 0.60 LSB
      - at most 4 LSB
-     - schematic
-   * - Fitted gain, codes per ideal LSB
+     - transistors
+   * - Full scale, VREF over the fitted gain
      - tt, ss, ff
-     - 1.063, 1.044, 1.087
-     -
-     - schematic
-   * - Input range (0.9 V x 511/512 / gain)
-     - tt, ss, ff
-     - 0.845, 0.861, 0.826 V
-     - project row at least 0.84 V, missed at ff
-     - schematic
+     - 0.929, 0.948, 0.907 V
+     - project row at least 0.90 V
+     - transistors
    * - Calibration time from reset release
      - tt
      - 2.32 us
      - at most 10 us
-     - schematic
+     - transistors
    * - Offset after the controller's calibration, +-10 mV on one input device
      - tt, ss, ff
-     - 0.43, 0.77, 0.54 LSB
+     - 0.27, 0.10, -0.48 LSB
      - project row within 1.5 LSB
-     - schematic
+     - transistors
    * - Supply current, logic included, 1 MS/s
      - tt, 1.8 V
-     - 34.1 uA
+     - 35.6 uA
      - at most 150 uA
-     - schematic
+     - transistors
    * - Reference current, 1 MS/s
      - tt, 1.8 V
-     - 3.1 uA
+     - 3.18 uA
      - reported
-     - schematic
-   * - Comparator resolution of 0.9 mV, DAC and trim loads
+     - transistors
+   * - Comparator resolution of 0.9 mV beyond its threshold, DAC and trim loads
      - ss, 1.62 V, -40 C
-     - 5.78 ns
-     - at most 12 ns (extracted)
-     - schematic
+     - 9.77 ns
+     - at most 12 ns
+     - extracted comparator
+   * - The same, at each calibrated mismatch sample
+     - ss, 1.62 V, -40 C
+     - 9.70 ns worst of 20
+     - project row at most 12 ns
+     - extracted comparator
    * - Comparator input noise, estimate from .noise over the integration window
      - tt, ss, ff
-     - 0.29, 0.22, 0.39 mV rms
-     - at most 0.6 mV (extracted)
-     - schematic estimate
-   * - Sampled-error harmonics, -1 dBFS 497.8 kHz tone
+     - 0.31, 0.24, 0.41 mV rms
+     - at most 0.6 mV
+     - extracted comparator, estimate
+   * - Sampled-error harmonics, full-scale 497.8 kHz tone, input-referred
      - ss, 1.62 V, 85 C
-     - 0.31 mV rms
+     - 0.42 mV rms
      - project row at most 0.2 mV, missed
-     - schematic
-   * - Sampled gain error, same tone
+     - schematic switches
+   * - Sampled gain error against the static gain, same tone
      - ss, 1.62 V, 85 C
-     - 1.29 %
+     - -0.02 %
      - project row within 2 %
-     - schematic
+     - schematic switches
    * - Trim range (smaller side) and largest step
      - ss, -40 C and 85 C
-     - 22.6 mV, 1.17 mV
+     - 20.4 mV, 1.17 mV
      - at least 20 mV, at most 1.32 mV
-     - schematic
+     - extracted comparator
 
-The resolution and noise rows of the specification are to be held on the extracted comparator, which is
-not drawn yet. ENOB, monotonicity and the agreement of the model with the transistors are not measured,
-because the model is not built yet. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the noise figure is an estimate from .noise.
+ENOB, monotonicity and the agreement of the model with the transistors are not measured, because the model
+is not built yet. ngspice has no periodic noise analysis and its devices are silent in transient, so the
+noise figure is an estimate from .noise. It holds the preamplifier outputs at their mid-window level with
+the latch enabled, and leaves out the latch's own noise while it regenerates.
 
 The DC error of the whole converter at the three corners is plotted below (doc/dc_error.png, drawn by
 doc/figures.py from the same run).
@@ -209,7 +210,7 @@ doc/figures.py from the same run).
 
 The cal bench runs the six-bit search of the trim word on 20 fixed-seed mismatch samples at each
 condition, one comparison a step, and measures the offset through the sample switches before and after the
-trim. Its results in the sign-off run of commit 205da75 (schematic) are given below.
+trim, on the extracted comparator. Its results in the same run are given below.
 
 .. list-table::
    :header-rows: 1
@@ -220,15 +221,15 @@ trim. Its results in the sign-off run of commit 205da75 (schematic) are given be
      - Offset after trim
      - Samples within 1.5 LSB
    * - ss, 1.62 V, -40 and 85 C
-     - -4.31 to +6.81 LSB
-     - -0.63 to +0.04 LSB
+     - -4.92 to +3.32 LSB
+     - -0.52 to +0.12 LSB
      - 40 of 40
    * - ss, 1.5 V, -40 and 85 C (stretch)
-     - -4.33 to +6.79 LSB
-     - -0.57 to +0.01 LSB
-     - 40 of 40
+     - not measured in one sample
+     - not measured in one sample
+     - 39 runs completed; one run at -40 C left four search comparisons unresolved and stopped
 
-The final words lay between 15 and 42, inside the range of 1 to 62. The search ends on the word below the
+The final words lay between 23 and 43, inside the range of 1 to 62. The search ends on the word below the
 offset, so the residual is one-sided (doc/offset_trim.png).
 
 .. image:: offset_trim.png
@@ -237,7 +238,11 @@ offset, so the residual is one-sided (doc/offset_trim.png).
 6 Area
 ======
 
-No block is drawn yet, so no area is measured. The capacitor arrays hold 2,048 cap_mim_m3_1 units of
-1 x 1 um, and the placed and routed controller of the OpenROAD flow occupies a die of 6,986 um2 at 40%
-utilisation (2,663 um2 of cells). The area of the converter will be given with the drawn layout.
+The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit fe4c6ec is
+2,108 um2 (about 22 x 94 um), with 573 fF of extracted wiring. The preamplifier's input pair is placed in
+common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit on one
+preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn yet. The
+capacitor arrays hold 2,052 cap_mim_m3_1 units of 1 x 1 um, and the placed and routed controller of the
+OpenROAD flow occupies a die of 6,986 um2 at 40% utilisation (2,663 um2 of cells).
 
+.. image:: comparator_layout.png

@@ -31,3 +31,14 @@ its gain at every sample, so the error came from the decisions and not from
 the range units. The same bench on the extracted comparator gives 0.60 LSB
 and -0.48 LSB at ff. The schematic comparator was not examined further,
 because no sign-off bench simulates it now.
+
+4. Runs killed for memory
+-------------------------
+With the range units, the drawn comparator and the four runs a corner, the
+first whole sign-off run started twelve converter runs at once, each holding
+about 2.6 GB (a 300 ns run of the same deck peaked at 2.59 GB, so the size is
+the circuit and its per-instance models, not the stored waveforms). The
+machine's 24 GB ran out and the kernel killed one run at ff, which fails the
+converter rows at that corner. The bench now runs two runs a corner, five
+inputs each, so six runs hold about 16 GB, and its time-out was raised to
+90 minutes for the longer runs.

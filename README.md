@@ -33,44 +33,55 @@ the full 1.8 Vpp input despite the top-plate parasitic. The comparator with its 
 
 ## Results
 
-The figures below come from `signoff run signoff/pamsac.toml` on commit 205da75 (2026-12-25, 48 minutes
-on 8 cores), on the schematic with estimated wire loads; the logic and flow rows come from Icarus and the
-OpenROAD flow of the same run. No block is drawn yet, so no figure is from an extracted layout, and the model
-rows are not built. The full table is build/signoff/pamsac/spec/table.md of that run.
+The figures below come from `.ci/run` on a clean clone of commit fe4c6ec (2026-12-25), which ran
+`signoff run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/pamsac.toml (SIGNOFF OPEN, every open item listed in signoff/pending). The comparator
+with its trim array is drawn and extracted: every bench simulates the netlist that Magic extracts from
+build/layout/comparator.gds, as each run's cells.spice shows ("comparator, extracted by Magic"). The sampling,
+calibration and range switches, the arrays, their drivers and the range timing are still schematics with
+estimated wire loads, and the controller's kit cells are simulated from their own extracted layouts, so
+signoff labels the converter rows "on the schematic". The model rows are not built.
+
+Each row below gives the worst figure of that run, where it was found, and the netlist it came from.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| Offset after calibration (offset_calibrated) | within 1.5 LSB | -0.63 to +0.04 LSB, 40 of 40 samples | ss, 1.62 V, -40 and 85 C, 20 samples each | schematic |
-| Offset before trim (offset_pretrim) | reported | -4.31 to +6.81 LSB | same | schematic |
-| Final trim word (trim_in_range) | 1 to 62 | 15 to 42 | same | schematic |
-| Offset after calibration at 1.5 V (stretch) | within 1.5 LSB | -0.57 to +0.01 LSB, 40 of 40 samples | ss, 1.5 V, -40 and 85 C | schematic |
-| Calibration time (calibration_time) | at most 10 us | 2.32 us | tt | schematic, whole converter |
-| DC error, ten inputs (dc_error_typical) | at most 2 LSB | 0.83 LSB | tt | schematic, whole converter |
-| DC error, ten inputs (dc_error) | at most 4 LSB | 0.90 LSB worst | tt, ss, ff | schematic, whole converter |
-| Codes before CAL_DONE (no_early_code) | 0 | 0 | tt, ss, ff | schematic, whole converter |
-| Supply current (supply_current) | at most 150 uA | 34.1 uA | tt, 1.8 V, 1 MS/s | schematic, whole converter |
-| Reference current (reported) | reported | 3.1 uA | tt | schematic, whole converter |
-| Comparator resolution of 0.9 mV (comparator_resolve) | at most 12 ns | 5.78 ns | ss, 1.62 V, -40 C | schematic (row asks for extracted) |
-| Comparator input noise, estimate from .noise (comparator_noise) | at most 0.6 mV | 0.39 mV worst | ff | schematic estimate (row asks for extracted) |
+| Offset after calibration (offset_calibrated) | within 1.5 LSB | -0.52 to +0.12 LSB, 40 of 40 samples | ss, 1.62 V, -40 and 85 C | extracted comparator |
+| Offset before trim (offset_pretrim) | reported | -4.92 to +3.32 LSB | same | extracted comparator |
+| Final trim word (trim_in_range) | 1 to 62 | 23 to 43 | same | extracted comparator |
+| Offset after calibration at 1.5 V (stretch) | within 1.5 LSB | not measured: 1 of 40 runs left four search comparisons unresolved | ss, 1.5 V | extracted comparator |
+| Calibration time (calibration_time) | at most 10 us | 2.32 us | tt | whole converter |
+| DC error, ten inputs (dc_error_typical) | at most 2 LSB | 0.68 LSB | tt | whole converter |
+| DC error, ten inputs (dc_error) | at most 4 LSB | 0.68, 0.50, 0.60 LSB | tt, ss, ff | whole converter |
+| Codes before CAL_DONE (no_early_code) | 0 | 0 | tt, ss, ff | whole converter |
+| Supply current (supply_current) | at most 150 uA | 35.6 uA | tt, 1.8 V, 1 MS/s | whole converter |
+| Reference current (reported) | reported | 3.18 uA | tt | whole converter |
+| Comparator resolution of 0.9 mV (comparator_resolve) | at most 12 ns | 9.77 ns | ss, 1.62 V, -40 C | extracted comparator |
+| Comparator input noise, estimate from .noise (comparator_noise) | at most 0.6 mV | 0.31, 0.24, 0.41 mV | tt, ss, ff | extracted comparator, estimate |
 | ENOB, monotonicity, model agreement | 9.0 bit, 0, 1 LSB | not measured | | model not built |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | RTL |
 | Setup slack, hold slack, route violations | 0, 0, 0 | 6.57 ns, 0.103 ns, 0 | slow and fast, 5% derate | OpenROAD flow |
-| Sampled-error harmonics (project) | at most 0.2 mV | 0.307 mV, missed | ss, 85 C | schematic |
-| Sampled gain error (project) | within 2% | 1.29% | ss, 85 C | schematic |
-| DAC bit-8 settling at 25 ns (project) | at most 0.1 LSB | 0.0002 LSB | ss, -40 C | schematic |
-| Input range from the fitted gain (project) | at least 0.84 V | 0.826 V at ff, missed | tt, ss, ff | schematic, whole converter |
-| Trim word of the controller's own calibration (project) | 1 to 62 | 17 to 24, the word farthest from mid-scale at each corner | tt, ss, ff | schematic, whole converter |
-| Offset after the controller's calibration, +-10 mV shifted (project) | within 1.5 LSB | 0.77 LSB worst | tt, ss, ff | schematic, whole converter |
-| Trim range, step, smallest step (project) | 20 mV, 1.32 mV, 0.05 mV | 22.6 mV, 1.17 mV, 0.70 mV | ss -40 C, ss 85 C, every corner | schematic |
-| Wrong and unresolved decisions of 92 (project) | 0, 0 | 0, 0 | tt, ss, ff | schematic |
-| Offset after trim, nominal die (project) | within 1.5 LSB | -0.31 LSB | tt | schematic |
+| Full scale VREF / g (project, adc_range) | at least 0.90 V | 0.929, 0.948, 0.907 V | tt, ss, ff | whole converter |
+| Offset after the controller's calibration, +-10 mV shifted (project) | within 1.5 LSB | 0.27, 0.10, -0.48 LSB | tt, ss, ff | whole converter |
+| Trim word of the controller's own calibration (project) | 1 to 62 | 41, 47, 39 | tt, ss, ff | whole converter |
+| Top plate beyond a rail (project) | at most 0.3 V | stays 0.31 V inside (converter), 0.26 V inside (track) | ss | whole converter, schematic track |
+| Sampled-error harmonics, full-scale tone (project) | at most 0.2 mV | 0.418 mV, missed | ss, 85 C | schematic switches, extracted comparator load |
+| Sampled gain error against the static gain (project) | within 2% | -0.025% | ss, 85 C | same |
+| DAC bit-8 settling at 25 ns (project) | at most 0.1 LSB | 0.0003 LSB | ss, -40 C | schematic |
+| Trim range, largest step, smallest step (project) | 20 mV, 1.32 mV, 0.05 mV | 20.4 mV, 1.17 mV, 0.36 mV | ss -40 C, ss 85 C, every corner | extracted comparator |
+| Wrong and unresolved decisions of 92 (project) | 0, 0 | 0, 0 | tt, ss, ff | extracted comparator |
+| Resolution at each calibrated offset (project, trimmed_resolve) | at most 12 ns | 9.70 ns worst of 20 samples | ss, 1.62 V, -40 C | extracted comparator |
+| Wrong decisions at each calibrated offset (project) | 0 | 0 of 80 | ss, -40 and 85 C | extracted comparator |
+| Offset after trim, nominal die (project) | within 1.5 LSB | -0.57 LSB | tt | extracted comparator |
+| Comparator alone, decision delay (comparator.toml) | at most 12 ns | 9.76 ns | ss | extracted comparator |
 
-The whole-converter bench runs four ngspice runs side by side at each corner, each with its own reset and
-calibration and two or three of the ten inputs; one run took 19 to 26 CPU-minutes. `.ci/run` on a clean
-clone of commit 205da75 took 2,515 s (42 minutes) on 8 cores and ended in SIGNOFF OPEN with the same
-figures; later commits change only documents and the pending rows under the project's own keys. The rows
-still open are listed in signoff/pending, which CI prints. The plots doc/dc_error.png and
-doc/offset_trim.png are drawn by doc/figures.py from the same run.
+The track bench's harmonics stay above the project's 0.2 mV after four recorded sizings of the sample switch
+(doc/failures/sample_switch.rst). The stretch row at 1.5 V is printed only. CI took 2,589 s (43 minutes) of wall time on 8 cores; each
+converter run (five inputs, one calibration) took 31.8 to 36.8 CPU-minutes, the longest at ss, inside its 90-minute time-out. The rows still open
+are listed in signoff/pending, which CI prints. The crossings run outside CI are in doc/crossings.rst.
+
+The drawn comparator (doc/comparator_layout.png, written by `layout/comparator.py --png`) is shown below.
+
+![comparator layout](doc/comparator_layout.png)
 
 ## Use
 
