@@ -34,6 +34,7 @@ finding that held, with its fix and the run that covers it.
      - A 1.8 Vpp tone exceeds the range of a top-plate-sampled array, 0.9 V x 511/512 / (1 + Cp/Ct).
      - serious
      - ENOB taken at -1 dBFS; Cp budgeted at 100 fF; the adc bench prints its fitted gain and range.
+       Withdrawn at L1: the tone is full scale again and range units restore the range.
      - adc bench, adc_range row; enob row (model, not built yet)
    * - R4
      - A switch sized for 200 ohm injects up to 45 mV of channel charge and about 2 mV rms of harmonics
