@@ -229,7 +229,7 @@ end
 * ------------------------------------------------------------------------------
 * Held samples 0.9 mV above and below the offset just found, at the trim word
 * and sampling set by the last run of phase 2. The SR latch starts every run
-* with outp low (.ic below), so the sample above moves it and is timed from
+* with outp low (the .ic line ahead of this block), so the sample above moves it and is timed from
 * the clock edge to outp. The sample below leaves it, so it is timed to the
 * latch output and given the SR latch delay of the first.
 let resolve_wrong = 0
