@@ -7,7 +7,7 @@ VENV       := build/venv
 VPY        := $(VENV)/bin/python
 CONFIG     := signoff/pamsac.toml
 
-.PHONY: all venv logic generated layout test check typical slow fast crossings signoff clean
+.PHONY: all venv logic generated layout test check typical slow fast crossings model-long signoff clean
 
 all: logic generated layout
 
@@ -35,10 +35,12 @@ generated:
 	mkdir -p build/generated
 	$(PYTHON) design/cap_dac.py --output build/generated/cap_dac.spice
 	$(PYTHON) design/dac_driver.py --output build/generated/dac_driver.spice
-	$(PYTHON) sim/sequence/sequence.py --output build/generated/sequence.spi
+	$(PYTHON) sim/sequence/sequence.py --output build/generated/sequence.spi \
+	    --measures build/generated/sequence.meas
 	cmp build/generated/cap_dac.spice design/cap_dac.spice
 	cmp build/generated/dac_driver.spice design/dac_driver.spice
 	cmp build/generated/sequence.spi sim/sequence/tran.spi
+	cmp build/generated/sequence.meas sim/sequence/tran.meas
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -59,6 +61,14 @@ typical slow fast: all
 
 crossings: all
 	$(MAKE) -C sim $@
+
+# block runs of the model at the corners and at the ENOB condition, then
+# the 2^16-point records of each
+model-long: all venv
+	rm -rf build/model_long build/model_long_hot
+	signoff sim $(CONFIG) model --corner tt,ss,ff --samples 0 --out build/model_long
+	signoff sim $(CONFIG) model --corner ss --at temp=85 --samples 0 --out build/model_long_hot
+	$(VPY) model/long.py build/model_long/spec/model/* build/model_long_hot/spec/model/*
 
 signoff: check
 	signoff run $(CONFIG)

@@ -7,7 +7,7 @@ PAMSAC corner crossings
 
 The benches below were run once outside CI, at crossings of the specification's ranges that the three
 sign-off corners do not reach. ``make crossings`` repeats them. The skewed corners are defined in
-sim/crossings/crossings.toml, which includes signoff/pamsac.toml and adds sf and fs at 1.62 V, 85 C.
+sim/crossings.toml, which includes signoff/pamsac.toml and adds sf and fs at 1.62 V, 85 C.
 
 2 Results
 =========
@@ -24,7 +24,7 @@ switches and array; the converter bench on the extracted comparator and the sche
      - Figure
      - Outcome
    * - Sampled error, gate's N and P balance
-     - ``signoff sim sim/crossings/crossings.toml track --corner sf,fs --out build/crossings/track``
+     - ``signoff sim sim/crossings.toml track --corner sf,fs --out build/crossings/track``
      - harmonics 0.247 mV (sf), 0.277 mV (fs); gain error -0.006 %, +0.001 %; top plates 0.25 V inside
        the rails; break-before-make margins at least 1.13 ns
      - harmonics above 0.2 mV, as at ss (0.417 mV); listed in signoff/pending under track_harmonics

@@ -205,32 +205,127 @@ doc/figures.py from the same run).
 .. image:: dc_error.png
 
 
-5 Calibration yield
-===================
+5 Yield of the mismatch runs
+============================
 
-The cal bench runs the six-bit search of the trim word on 20 fixed-seed mismatch samples at each
-condition, one comparison a step, and measures the offset through the sample switches before and after the
-trim, on the extracted comparator. Its results in the same run are given below.
+Every sampled row runs fixed-seed mismatch samples, 20 at each of its conditions. The cal bench runs the
+six-bit search of the trim word, one comparison a step, and measures the offset through the sample switches
+before and after the trim, on transistors with the extracted comparator. It then times the comparator and
+checks its decisions at 0.9 mV either side of each sample's calibrated offset. Each row's sentence and table
+below is the output of ``build/venv/bin/python doc/tables.py VALUES`` on the values.csv of the CI run of
+commit fe4c6ec. Samples met counts the samples inside the row's limit, and the worst value is the sample
+nearest to the limit or furthest beyond it.
+
+The row offset_calibrated, "Comparator offset after start-up calibration, transistors", is held within -1.5 to
+1.5 LSB. Its samples in this run are given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 25 25 20
 
    * - Condition
-     - Offset before trim
-     - Offset after trim
-     - Samples within 1.5 LSB
-   * - ss, 1.62 V, -40 and 85 C
-     - -4.92 to +3.32 LSB
-     - -0.52 to +0.12 LSB
-     - 40 of 40
-   * - ss, 1.5 V, -40 and 85 C (stretch)
-     - not measured in one sample
-     - not measured in one sample
-     - 39 runs completed; one run at -40 C left four search comparisons unresolved and stopped
+     - Samples met
+     - Worst
+     - Offset before trim (LSB)
+     - Offset after trim (LSB)
+   * - ss, 1.62 V, -40 C
+     - 20 of 20
+     - -0.39 LSB
+     - -4.73 to +3.32
+     - -0.39 to +0.12
+   * - ss, 1.62 V, 85 C
+     - 20 of 20
+     - -0.52 LSB
+     - -4.92 to +3.24
+     - -0.52 to +0.09
 
-The final words lay between 23 and 43, inside the range of 1 to 62. The search ends on the word below the
-offset, so the residual is one-sided (doc/offset_trim.png).
+The row offset_pretrim, "Comparator offset before trim, reported beside the calibrated offset", is reported
+with no limit. Its samples in this run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Samples
+     - Range
+   * - ss, 1.62 V, -40 C
+     - 20
+     - -4.73 to +3.32 LSB
+   * - ss, 1.62 V, 85 C
+     - 20
+     - -4.92 to +3.24 LSB
+
+The row trim_in_range, "Final trim word, inside its range (not at either end)", is held within 1 to 62. Its
+samples in this run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Samples met
+     - Worst
+     - Offset before trim (LSB)
+     - Offset after trim (LSB)
+   * - ss, 1.62 V, -40 C
+     - 20 of 20
+     - 43
+     - -4.73 to +3.32
+     - -0.39 to +0.12
+   * - ss, 1.62 V, 85 C
+     - 20 of 20
+     - 40
+     - -4.92 to +3.24
+     - -0.52 to +0.09
+
+The row offset_calibrated_1v5, "Calibrated offset at 1.5 V, slow, transistors", is held within -1.5 to 1.5
+LSB. It is not in this run. Sign-off says ``not measured: 1 of 40 runs gave no value: at ss temp=-40 vdd=1.5
+sample 2, ngspice: exit code 1; see build/signoff/pamsac/spec/cal/ss_temp_-40_vdd_1.5_sample_2/run.log``.
+
+The row trimmed_resolve, "Resolution of 0.9 mV either side of each sample's calibrated offset, extracted
+comparator", is held to at most 12 ns. Its samples in this run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Samples met
+     - Worst
+   * - ss, 1.62 V, -40 C
+     - 20 of 20
+     - 9.70 ns
+
+The row trimmed_resolve_wrong, "Wrong or unresolved decisions at 0.9 mV either side of the calibrated offset,
+extracted comparator", is held to at most 0. Its samples in this run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Samples met
+     - Worst
+   * - ss, 1.62 V, -40 C
+     - 20 of 20
+     - 0
+   * - ss, 1.62 V, 85 C
+     - 20 of 20
+     - 0
+
+The row enob, "ENOB, full-scale near-Nyquist tone, worst mismatch sample, model", is held to at least 9 bit.
+It is not in this run. Sign-off says ``there is no [[bench]] named model yet``.
+
+The row enob_stretch, "ENOB stretch goal, model", is held to at least 9.3 bit. It is not in this run. Sign-off
+says ``not measured: there is no [[bench]] named model yet``.
+
+The row monotonic, "Code decreases over a slow full-scale ramp, worst mismatch sample, model", is held to at
+most 0. It is not in this run. Sign-off says ``there is no [[bench]] named model yet``.
+
+The row model_agreement, "Model against transistors, calibrated offset", is held to at most 1 LSB. It is not
+in this run. Sign-off says ``there is no [[bench]] named model yet``.
+
+At 1.5 V, 39 of the 40 runs completed. The run of sample 2 at -40 C left four search comparisons unresolved
+and stopped, so sign-off records no value for that stretch row. The model rows wait for the model bench. The
+search ends on the word below the offset, so the residual is one-sided. The offsets of both temperatures
+before and after the trim are plotted below (doc/offset_trim.png, drawn by doc/figures.py from the same run),
+with the specification's +-1.5 LSB dashed.
 
 .. image:: offset_trim.png
 
@@ -238,11 +333,82 @@ offset, so the residual is one-sided (doc/offset_trim.png).
 6 Area
 ======
 
-The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit fe4c6ec is
-2,108 um2 (about 22 x 94 um), with 573 fF of extracted wiring. The preamplifier's input pair is placed in
-common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit on one
-preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn yet. The
-capacitor arrays hold 2,052 cap_mim_m3_1 units of 1 x 1 um, and the placed and routed controller of the
-OpenROAD flow occupies a die of 6,986 um2 at 40% utilisation (2,663 um2 of cells).
+The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit
+fe4c6ec is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
+placed in common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit
+on one preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn
+yet.
+
+The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
+the CI run of commit fe4c6ec, with the netlists of design/ at that commit. Only the comparator's figure is
+extracted from a layout. The controller's figure is the die of the OpenROAD flow's placed and routed layout,
+and the other figures are estimates from the blocks' devices and kit cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 14 22
+
+   * - Block
+     - Devices
+     - Area (um2)
+     - Source
+   * - comparator with trim array
+     - 180 transistors
+     - 2,108
+     - extracted layout
+   * - capacitor arrays, both sides
+     - 2,048 cap_mim_m3_1 units
+     - 12,596
+     - estimate
+   * - sample switches, 2 of them
+     - 8 transistors
+     - 1,019
+     - estimate
+   * - calibration switches, 2 of them
+     - 8 transistors
+     - 428
+     - estimate
+   * - range switches, 6 of them
+     - 24 transistors
+     - 1,002
+     - estimate
+   * - DAC drivers, 2 of them
+     - 72 transistors
+     - 1,485
+     - estimate
+   * - range timing
+     - 13 kit cells
+     - 177
+     - estimate
+   * - clock and sample buffers
+     - 3 kit cells
+     - 36
+     - estimate
+   * - controller sar_ctrl
+     - 298 kit cells
+     - 6,986
+     - placed and routed
+   * - total
+     -
+     - 25,838
+     - sum of the rows
+
+The drawn comparator is 9.9 times the footprint of its 180 schematic transistors, and that factor, which
+holds its guard rings, wells and wiring, is applied to the footprints of the switches and drivers. A
+transistor's footprint is (W/n + 2 x 0.13 + 0.27) x (n L + (n + 1) x 0.29 + 0.27) um2, folded into
+n = ceil(W / 4 um) fingers, with the kit's poly endcap (rule poly.8), a contacted source or drain of
+0.29 um as the netlists' junction areas assume, and the diffusion spacing (difftap.3). The arrays' 2,048
+units of 1 x 1 um (1,024 a side with the dummy pair) sit at a pitch of 2.48 um, the unit (capm.1) with
+twice the 0.14 um met3 enclosure (capm.3) and the 1.2 um spacing between bottom plates (capm.2b) of the
+kit's KLayout DRC deck, since neighbours in a common-centroid array belong to different bits. No routing
+is added to them. Units on one shared plate could sit at 1.84 um (capm.2a), 6,934 um2 in all. The kit
+cells outside the controller take their LEF areas over the placed controller's utilisation of 56%. The
+controller's 298 kit cells of the simulated gate netlist have 2,407 um2 of LEF area. The flow synthesises
+the same source itself and places 409 instances with taps and buffers, 3,561 um2 of cells in a core of
+6,386 um2 and a die of 6,986 um2. The total leaves out the wiring between blocks and the floorplan.
+
+The drawn comparator is shown below a quarter turn clockwise, with the trim array on the left and the
+latch's p-channel rows in their n-well on the right (doc/comparator_layout.png, drawn by doc/figures.py
+from build/layout/comparator.gds of the same run).
 
 .. image:: comparator_layout.png

@@ -1,25 +1,73 @@
 # ==============================================================================
 # figures.py  Datasheet plots from a sign-off run
 # ==============================================================================
-"""Draws doc/dc_error.png and doc/offset_trim.png from build/signoff/pamsac/spec."""
+"""Draw the datasheet's PNGs from a sign-off run's spec folder and the comparator layout."""
 
-import csv
+import argparse
+import json
+import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from matplotlib.patches import PathPatch  # noqa: E402
+from matplotlib.path import Path  # noqa: E402
+
+import tables  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SPEC = ROOT / "build/signoff/pamsac/spec"
+DOC = ROOT / "doc"
 LINE = re.compile(r"^# input\s+(-?[\d.]+) LSB\s+code\s+(\d+)$")
+DPI = 100
+OFFSET_LIMIT = 1.5
+
+# ------------------------------------------------------------------------------
+# Layout drawing
+# ------------------------------------------------------------------------------
+# klayout.db lives in the EDA interpreter and matplotlib in the project's
+# environment, so the EDA interpreter only hands over each layer's polygons.
+POLYGON_DUMP = """
+import json, sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cell()
+dump = {}
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    region = db.Region(top.begin_shapes_rec(index)).merged()
+    dump[f"{info.layer}/{info.datatype}"] = [
+        [[[point.x * layout.dbu, point.y * layout.dbu] for point in polygon.each_point_hull()]]
+        + [[[point.x * layout.dbu, point.y * layout.dbu] for point in polygon.each_point_hole(hole)]
+           for hole in range(polygon.holes())]
+        for polygon in region.each()]
+json.dump(dump, sys.stdout)
+"""
+
+# layer, colour, opacity, bottom up
+LAYER_STYLE = (
+    ("64/20", "#d8d0a0", 0.5),    # nwell
+    ("65/20", "#2e9e3e", 0.7),    # diff
+    ("65/44", "#6b8e23", 0.7),    # tap
+    ("66/20", "#d0302a", 0.7),    # poly
+    ("67/20", "#7a4fb0", 0.45),   # li
+    ("68/20", "#2f6fd0", 0.4),    # met1
+    ("69/20", "#d08a20", 0.45),   # met2
+)
 
 
-def conversions(corner):
-    log = SPEC / "adc" / corner / "command.log"
+# ------------------------------------------------------------------------------
+# Sign-off values
+# ------------------------------------------------------------------------------
+def conversions(spec, corner):
+    log = spec / "adc" / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"no converter log {log}")
     pairs = [LINE.match(line) for line in log.read_text().splitlines()]
     pairs = [(float(m.group(1)), int(m.group(2))) for m in pairs if m]
     if len(pairs) != 10:
@@ -29,38 +77,174 @@ def conversions(corner):
     return x, codes - (511.5 + gain * x)
 
 
-def offsets(row):
-    with open(SPEC / "values.csv") as table:
-        values = [float(entry["value"]) for entry in csv.DictReader(table) if entry["row"] == row]
-    if not values:
-        raise SystemExit(f"values.csv has no row {row}")
-    return np.array(values)
+def sampled(spec, row):
+    """A sampled row's values grouped by condition, from the run's values.csv."""
+    try:
+        _, corners = tables.configuration(ROOT / "signoff/pamsac.toml")
+        values = tables.read_values(spec / "values.csv")
+        grouped = tables.by_condition(values.get(row, []), corners)
+    except tables.TableError as error:
+        raise SystemExit(f"figures.py: {error}") from None
+    if not grouped:
+        raise SystemExit(f"{spec / 'values.csv'} has no row {row}")
+    return grouped
 
 
-def main():
-    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+def dc_error(spec, output):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=DPI)
     for corner, marker in (("tt", "o"), ("ss", "s"), ("ff", "^")):
-        x, error = conversions(corner)
+        x, error = conversions(spec, corner)
         axis.plot(x, error, marker=marker, label=corner)
     axis.axhline(2, color="gray", linestyle="--", linewidth=0.8)
     axis.axhline(-2, color="gray", linestyle="--", linewidth=0.8)
     axis.set_xlabel("differential input (LSB)")
     axis.set_ylabel("code error after gain fit (LSB)")
-    axis.set_title("DC error, whole converter, schematic")
+    axis.set_title("DC error, whole converter, transistors")
     axis.legend()
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/dc_error.png")
+    figure.savefig(output)
+    plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
-    bins = np.arange(-5, 7.5, 0.25)
-    axis.hist(offsets("offset_pretrim"), bins=bins, alpha=0.6, label="before trim")
-    axis.hist(offsets("offset_calibrated"), bins=bins, alpha=0.8, label="after trim")
+
+def offset_trim(spec, output):
+    before = sampled(spec, "offset_pretrim")
+    after = sampled(spec, "offset_calibrated")
+    conditions = sorted(set(before) | set(after), key=lambda key: key.temp)
+    labels = [f"{key.temp:g} C" for key in conditions]
+    every = np.concatenate([np.array(group[key]) for group in (before, after) for key in group])
+    bins = np.arange(np.floor(min(every.min(), -OFFSET_LIMIT) * 4) / 4 - 0.25,
+                     np.ceil(max(every.max(), OFFSET_LIMIT) * 4) / 4 + 0.5, 0.25)
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=DPI)
+    axis.hist([before.get(key, []) for key in conditions], bins=bins, stacked=True, alpha=0.6,
+              color=plt.cm.Blues(np.linspace(0.35, 0.75, len(conditions))),
+              label=[f"before trim, {label}" for label in labels])
+    axis.hist([after.get(key, []) for key in conditions], bins=bins, stacked=True, alpha=0.9,
+              color=plt.cm.Oranges(np.linspace(0.35, 0.75, len(conditions))),
+              label=[f"after trim, {label}" for label in labels])
+    for edge in (-OFFSET_LIMIT, OFFSET_LIMIT):
+        axis.axvline(edge, color="black", linestyle="--", linewidth=0.8)
+    axis.text(OFFSET_LIMIT, axis.get_ylim()[1] * 0.97, " specification", fontsize=7, va="top")
+    counts = sorted({len(group[key]) for group in (before, after) for key in group})
+    corner = conditions[0]
     axis.set_xlabel("comparator offset (LSB)")
     axis.set_ylabel("samples")
-    axis.set_title("Offset, ss 1.62 V, -40 and 85 C, 20 samples each, schematic")
-    axis.legend()
+    axis.set_title(f"Offset, {corner.corner} {corner.vdd:g} V, "
+                   f"{' or '.join(str(count) for count in counts)} samples a temperature, transistors",
+                   fontsize=9)
+    axis.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/offset_trim.png")
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def comparator_layout(gds, output):
+    python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+    if not gds.is_file():
+        raise SystemExit(f"no layout {gds}, run make layout")
+    result = subprocess.run([python, "-c", POLYGON_DUMP, str(gds)], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"{python} could not read {gds}:\n{result.stderr}")
+    layers = json.loads(result.stdout)
+    missing = [layer for layer, _, _ in LAYER_STYLE if layer not in layers]
+    if missing:
+        raise SystemExit(f"{gds}: no shapes on {', '.join(missing)}")
+
+    # a quarter turn clockwise, so the cell's bottom row sits on the left
+    def turned(ring):
+        return [(y, -x) for x, y in ring]
+
+    figure, axis = plt.subplots(figsize=(9.0, 3.0), dpi=DPI)
+    for layer, colour, opacity in LAYER_STYLE:
+        for polygon in layers[layer]:
+            rings = [turned(ring) for ring in polygon]
+            vertices = [point for ring in rings for point in ring + ring[:1]]
+            codes = [code for ring in rings
+                     for code in [Path.MOVETO] + [Path.LINETO] * (len(ring) - 1) + [Path.CLOSEPOLY]]
+            axis.add_patch(PathPatch(Path(vertices, codes), facecolor=colour, edgecolor="none", alpha=opacity))
+    axis.autoscale_view()
+    axis.set_aspect("equal")
+    axis.set_xlabel("um")
+    axis.set_yticks([])
+    axis.set_title("Comparator and trim array, a quarter turn clockwise: trim array, preamplifier, "
+                   "latch n and p rows from the left", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def worst_model_run(spec, folder_glob="ss_temp_85_sample_*"):
+    """Run folder and figures of the model sample with the lowest ENOB."""
+    runs = []
+    for folder in sorted((spec / "model").glob(folder_glob)):
+        stored = folder / "model.json"
+        if stored.is_file():
+            runs.append((json.loads(stored.read_text())["figures"]["enob_bits"], folder))
+    if not runs:
+        raise SystemExit(f"{spec / 'model'} holds no model run {folder_glob}")
+    enob, folder = min(runs)
+    return folder, json.loads((folder / "model.json").read_text())["figures"], len(runs)
+
+
+def model_linearity(spec, output):
+    folder, figures, count = worst_model_run(spec)
+    stored = np.load(folder / "model_records.npz")
+    codes = np.arange(1, 1 + stored["dnl"].size)
+    figure, (transfer, upper, lower) = plt.subplots(3, 1, figsize=(5.5, 6.0), dpi=DPI)
+    transfer.plot(stored["ramp_inputs"], stored["ramp_codes"], linewidth=0.8)
+    transfer.set_xlabel("differential input (V)")
+    transfer.set_ylabel("code")
+    upper.plot(codes, stored["dnl"], linewidth=0.6)
+    upper.set_ylabel("DNL (LSB)")
+    lower.plot(codes, stored["inl"], linewidth=0.6, color="tab:orange")
+    lower.set_ylabel("INL (LSB)")
+    lower.set_xlabel("code")
+    transfer.set_title(f"Noise-free ramp, lowest-ENOB sample of {count} ({folder.name}), model", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def model_spectrum(spec, output):
+    folder, figures, count = worst_model_run(spec)
+    codes = np.load(folder / "model_records.npz")["tone_codes"].astype(float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power_db = 10 * np.log10(np.maximum(power / power.max(), 1e-14))
+    frequency = np.arange(power.size) / codes.size * 1e3
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=DPI)
+    axis.plot(frequency, power_db, linewidth=0.5)
+    axis.set_ylim(-120, 5)
+    axis.set_xlabel("frequency (kHz) at 1 MS/s")
+    axis.set_ylabel("power against the tone (dB)")
+    axis.set_title(f"1.80 Vpp tone on bin 2039 of 4096, {folder.name}: "
+                   f"SINAD {figures['sinad_db']:.1f} dB, ENOB {figures['enob_bits']:.2f}, model", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+# plots drawn from the run's spec folder
+RUN_PLOTS = (
+    ("dc_error.png",        dc_error),
+    ("offset_trim.png",     offset_trim),
+    ("model_linearity.png", model_linearity),
+    ("model_spectrum.png",  model_spectrum),
+)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", nargs="?", type=pathlib.Path, default=ROOT / "build/signoff/pamsac/spec",
+                        help="spec folder of a sign-off run of signoff/pamsac.toml")
+    parser.add_argument("--gds", type=pathlib.Path, default=ROOT / "build/layout/comparator.gds")
+    arguments = parser.parse_args()
+
+    for name, plot in RUN_PLOTS:
+        plot(arguments.spec, DOC / name)
+    comparator_layout(arguments.gds, DOC / "comparator_layout.png")
     return 0
 
 

@@ -2,8 +2,8 @@
 # Makefile  Benches at the typical, slow and fast corners
 # ==============================================================================
 CONFIG   := signoff/pamsac.toml
-BENCHES  := adc cal trim resolve sequence noise track settle logic flow
-CROSSING := sim/crossings/crossings.toml
+BENCHES  := adc cal trim resolve sequence noise track settle model logic flow
+CROSSING := sim/crossings.toml
 
 .PHONY: typical slow fast crossings
 

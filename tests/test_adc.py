@@ -1,13 +1,13 @@
 # ==============================================================================
 # test_adc.py  Measurement code of the whole-converter bench
 # ==============================================================================
-import os
 import pathlib
 
 import numpy as np
 import pytest
 
 import adc_records
+import measure
 from conftest import load_bench
 
 runner = load_bench("adc")
@@ -52,20 +52,13 @@ def test_worst_error_in_either_order(order):
 
 
 def test_mismatched_lengths_fail():
-    with pytest.raises(adc.MeasureError):
+    with pytest.raises(measure.MeasureError):
         adc.fit_gain([1, 2, 3], [1, 2])
 
 
 # ------------------------------------------------------------------------------
 # Waveform helpers
 # ------------------------------------------------------------------------------
-def test_crossings_tell_rising_from_falling():
-    time = np.linspace(0, 4, 401)
-    wave = np.where((time > 1) & (time < 3), 1.0, 0.0)
-    assert adc.crossings(time, wave, 0.5) == pytest.approx([1.005], abs=0.006)
-    assert adc.crossings(time, wave, 0.5, rising=False) == pytest.approx([3.0], abs=0.006)
-
-
 def test_bus_value_reads_lsb_first():
     time = np.array([0.0, 1.0])
     bits = [np.array([1.8, 1.8]), np.array([0.0, 0.0]), np.array([1.8, 1.8])]
@@ -83,7 +76,7 @@ def test_average_of_a_step():
 # ------------------------------------------------------------------------------
 def _figures(run_ngspice, early=False):
     folder = run_ngspice(adc_records.deck("adc.raw", early=early))
-    time, traces = adc.read_raw(str(folder / "adc.raw"), adc.TRACES)
+    time, traces = measure.read_raw(str(folder / "adc.raw"), adc.TRACES)
     return adc.convert_records(time, traces, adc_records.VDD, adc_records.VREF)
 
 
@@ -144,6 +137,13 @@ def test_deck_shifts_the_offset_inside_its_control_block():
     assert "+ -0.01" in control and control.index("alter") < control.index("run")
 
 
+def test_deck_writes_its_measures_after_the_run():
+    text = runner.deck_text([1, 2, 3, 4, 5], "header.spice", "cells.spice", 0.01, [DEVICE])
+    lines = text.splitlines()
+    assert ".include tran.meas" not in lines
+    assert lines.index("run") < lines.index("rusage totiter tranpoints trantime") < lines.index("write adc.raw")
+
+
 def test_runs_shift_the_offset_both_ways_equally_often():
     offsets = [offset for _, offset in runner.RUNS]
     assert sorted(set(offsets)) == [-0.010, 0.010]
@@ -163,7 +163,7 @@ def test_short_run_holds_its_last_code():
 
 
 def test_too_many_codes_fail():
-    with pytest.raises(adc.MeasureError):
+    with pytest.raises(measure.MeasureError):
         runner.deck_text(list(range(6)), "header.spice", "cells.spice", 0.01, [DEVICE])
 
 
@@ -187,13 +187,13 @@ def test_every_finger_is_shifted_in_the_deck():
 
 
 def test_missing_offset_device_fails():
-    with pytest.raises(adc.MeasureError, match="no nfet from inp to xp"):
+    with pytest.raises(measure.MeasureError, match="no nfet from inp to xp"):
         runner.offset_devices((CASES / "offset_swapped.spice").read_text())
 
 
 def test_unmatched_finger_count_fails():
     text = (CASES / "offset_extracted.spice").read_text().replace("X98 xpre_tail inp xp", "X98 xpre_tail inp xq")
-    with pytest.raises(adc.MeasureError, match="3 fingers"):
+    with pytest.raises(measure.MeasureError, match="3 fingers"):
         runner.offset_devices(text)
 
 
@@ -207,31 +207,20 @@ def test_top_excursion_takes_the_worse_rail():
 def test_cpu_minutes_of_a_run_log():
     log = "Total iterations = 44811\n\nTransient timepoints = 22405\n\nTransient analysis time = 1503.6\n"
     assert runner.cpu_minutes(log) == pytest.approx(25.06)
-    with pytest.raises(adc.MeasureError):
+    with pytest.raises(measure.MeasureError):
         runner.cpu_minutes("Total iterations = 44811\n")
 
 
 # ------------------------------------------------------------------------------
 # Missing and garbled input
 # ------------------------------------------------------------------------------
-def test_missing_raw_fails(tmp_path):
-    with pytest.raises(adc.MeasureError):
-        adc.read_raw(str(tmp_path / "adc.raw"), adc.TRACES)
-
-
-def test_garbled_raw_fails(tmp_path):
-    (tmp_path / "adc.raw").write_bytes(os.urandom(4096))
-    with pytest.raises(adc.MeasureError):
-        adc.read_raw(str(tmp_path / "adc.raw"), adc.TRACES)
-
-
 def test_missing_controller_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(runner, "PARENTS", ["build/logic/not_there.spice"])
-    with pytest.raises(adc.MeasureError):
+    with pytest.raises(measure.MeasureError):
         runner.deck_text([1, 2, 3, 4, 5], "header.spice", "cells.spice", 0.01, [DEVICE])
 
 
 def test_raw_without_a_trace_fails(run_ngspice):
     folder = run_ngspice(adc_records.deck("adc.raw"))
-    with pytest.raises(adc.MeasureError):
-        adc.read_raw(str(folder / "adc.raw"), ["v(not_there)"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(str(folder / "adc.raw"), ["v(not_there)"])

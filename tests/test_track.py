@@ -2,16 +2,16 @@
 # test_track.py  Tests of the track bench post-processing
 # ==============================================================================
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
+import measure
+from conftest import load_bench
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "sim" / "track"))
-
-import tran  # noqa: E402
+tran = load_bench("track")
 
 # ------------------------------------------------------------------------------
 # Synthetic bench
@@ -90,25 +90,6 @@ def write_raw(path, time, waves):
 
 
 # ------------------------------------------------------------------------------
-# Fit
-# ------------------------------------------------------------------------------
-def test_fit_known_tone():
-    instants = np.arange(SAMPLES) * CONVERSION
-    phase = 2 * np.pi * FREQUENCY * instants
-    values = 0.5 * np.sin(phase + 0.3) + 1e-3 * np.sin(3 * phase) + 0.02
-    phasor, offset, residual = tran.fit_tone(instants, values, FREQUENCY)
-    assert abs(phasor) == pytest.approx(0.5, rel=1e-3)
-    assert np.angle(phasor) == pytest.approx(0.3, abs=1e-3)
-    assert offset == pytest.approx(0.02, abs=1e-4)
-    assert np.sqrt(np.mean(residual ** 2)) == pytest.approx(1e-3 / np.sqrt(2), rel=0.05)
-
-
-def test_fit_needs_samples():
-    with pytest.raises(tran.BenchError):
-        tran.fit_tone([0.0, 1e-6, 2e-6], [0.0, 0.1, 0.2], FREQUENCY)
-
-
-# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 def test_ideal_sampler():
@@ -143,7 +124,7 @@ def test_offset_is_not_harmonic():
 
 
 def test_swapped_sides():
-    with pytest.raises(tran.BenchError):
+    with pytest.raises(measure.MeasureError):
         tran.track_figures(*bench(swap=True), PARAMETERS)
 
 
@@ -161,7 +142,7 @@ def test_harmonics_input_referred():
 
 
 def test_static_gain_implausible():
-    with pytest.raises(tran.BenchError):
+    with pytest.raises(measure.MeasureError):
         tran.track_figures(*bench(attenuation=0.3), PARAMETERS)
 
 
@@ -169,7 +150,7 @@ def test_no_step():
     time, waves = bench()
     for name in ("v(srcp)", "v(srcn)"):
         waves[name] = np.where(time < 2 * CONVERSION, 0.9, waves[name])
-    with pytest.raises(tran.BenchError):
+    with pytest.raises(measure.MeasureError):
         tran.track_figures(time, waves, PARAMETERS)
 
 
@@ -202,7 +183,7 @@ def test_settle_known():
 def test_missing_conversions():
     time, waves = bench()
     keep = time < 100e-6
-    with pytest.raises(tran.BenchError):
+    with pytest.raises(measure.MeasureError):
         tran.track_figures(time[keep], {name: wave[keep] for name, wave in waves.items()}, PARAMETERS)
 
 
@@ -210,35 +191,42 @@ def test_wrong_tone():
     time, waves = bench()
     waves["v(srcp)"] = 0.9 + (waves["v(srcp)"] - 0.9) / 2
     waves["v(srcn)"] = 0.9 + (waves["v(srcn)"] - 0.9) / 2
-    with pytest.raises(tran.BenchError):
+    with pytest.raises(measure.MeasureError):
         tran.track_figures(time, waves, PARAMETERS)
 
 
 def test_enable_stuck():
     time, waves = bench()
     waves["v(en)"] = np.zeros_like(time)
-    with pytest.raises(tran.BenchError):
+    with pytest.raises(measure.MeasureError):
         tran.track_figures(time, waves, PARAMETERS)
 
 
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
+def run_files(raw, deck=CASES / "track_run.sp", log=CASES / "track_run.log"):
+    return ["--raw", str(raw), "--deck", str(deck), "--log", str(log)]
+
+
 def test_raw_round_trip(tmp_path, capsys):
     path = tmp_path / "track.raw"
     write_raw(path, *bench(gain=0.01, third=0.3e-3))
-    assert tran.main(["--raw", str(path), "--deck", str(CASES / "track_run.sp")]) == 0
+    assert tran.main(run_files(path)) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_error_pct"]) == pytest.approx(1.0, abs=0.01)
     assert float(printed["harm_mv"]) == pytest.approx(0.3 / np.sqrt(2), rel=0.05)
+    assert float(printed["sample_off_ns"]) == pytest.approx(1.13)
+    assert float(printed["gate_margin_ns"]) == pytest.approx(-0.25)
+    assert float(printed["release_margin_ns"]) == pytest.approx(2.5)
 
 
 def test_missing_raw(tmp_path):
-    assert tran.main(["--raw", str(tmp_path / "none.raw"), "--deck", str(CASES / "track_run.sp")]) == 1
+    assert tran.main(run_files(tmp_path / "none.raw")) == 1
 
 
 def test_garbled_raw():
-    assert tran.main(["--raw", str(CASES / "track_garbled.raw"), "--deck", str(CASES / "track_run.sp")]) == 1
+    assert tran.main(run_files(CASES / "track_garbled.raw")) == 1
 
 
 def test_missing_parameter(tmp_path):
@@ -246,4 +234,15 @@ def test_missing_parameter(tmp_path):
     deck.write_text(".param tone_vpp = 1.6\n")
     path = tmp_path / "track.raw"
     write_raw(path, *bench())
-    assert tran.main(["--raw", str(path), "--deck", str(deck)]) == 1
+    assert tran.main(run_files(path, deck=deck)) == 1
+
+
+@pytest.mark.parametrize("cut", ["missing", "doubled"])
+def test_timing_log_missing_or_doubled(tmp_path, cut):
+    lines = (CASES / "track_run.log").read_text().splitlines()
+    lines = [line for line in lines if not line.startswith("range_off")] if cut == "missing" else lines + lines[-1:]
+    log = tmp_path / "run.log"
+    log.write_text("\n".join(lines) + "\n")
+    path = tmp_path / "track.raw"
+    write_raw(path, *bench())
+    assert tran.main(run_files(path, log=log)) == 1

@@ -73,3 +73,20 @@ plate at ff, which needs about 160 range half units and raises the full
 scale at ss to about 0.97 V by estimate, so it was not kept. The kept gate
 is driven through a clkbuf_4 with its enable inverter doubled (0.417 mV,
 gain error -0.02 %, tracking error 0.007 LSB).
+
+6. Sampled error at slow and cold
+---------------------------------
+The track bench is held at the ENOB condition (ss, 1.62 V, 85 C). Run at
+ss, 1.62 V, -40 C (`signoff sim signoff/pamsac.toml track --corner ss --at
+temp=-40`) the kept gate gives 1.76 mV rms of harmonics and a gain error of
+-0.07 %, four times the figure at 85 C. The model bench's short track run at
+the same corner reads 1.59 to 1.68 mV, and its ENOB there is 8.19 to 8.25
+bits on three mismatch samples, against 9.35 to 9.40 bits at 85 C. Both
+devices of the gate have their highest thresholds when cold, so their
+conductance and their turn-off instants move most with the input there. The
+split between those two was not measured. The gate was not changed, because
+any wider gate adds top-plate parasitic that the range units no longer cover
+at ff (section 5). The specification's ENOB row is taken at 85 C and is met.
+The stretch row enob_cold prints the ENOB at -40 C, and the datasheet states
+it. A bootstrapped input switch, which holds the gate drive constant over the
+input swing, is the fix.

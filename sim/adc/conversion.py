@@ -3,9 +3,9 @@
 # ==============================================================================
 """Figures of one run of the adc bench, read from its raw file."""
 
-import os
-
 import numpy as np
+
+from measure import MeasureError, crossings
 
 LSB_PER_VREF = 2.0 / 1024          # differential LSB as a share of VREF
 MID_CODE     = 511.5               # zero input is the 511/512 transition
@@ -16,51 +16,9 @@ TRACES = (["v(rst_n)", "v(done)", "v(cal_done)", "v(xdut.sample)", "v(srcp)", "v
           + [f"v(data{bit})" for bit in range(10)] + [f"v(trim{bit})" for bit in range(6)])
 
 
-class MeasureError(Exception):
-    pass
-
-
-# ------------------------------------------------------------------------------
-# Raw file
-# ------------------------------------------------------------------------------
-def read_raw(path, names):
-    """Time and the named traces of a transient raw file."""
-    from spicelib import RawRead
-
-    if not os.path.isfile(path):
-        raise MeasureError(f"raw file missing: {path}")
-    try:
-        raw = RawRead(path, traces_to_read="*", verbose=False)
-    except Exception as error:
-        raise MeasureError(f"raw file unreadable: {path}: {error}") from error
-    available = {name.lower(): name for name in raw.get_trace_names()}
-    time = np.abs(np.asarray(raw.get_axis(), dtype=float))
-    traces = {}
-    for name in names:
-        key = name.lower()
-        if key not in available:
-            raise MeasureError(f"trace {name} not in {path}")
-        traces[name] = np.asarray(raw.get_trace(available[key]).get_wave(), dtype=float)
-    if time.size < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"time axis of {path} is not a transient")
-    return time, traces
-
-
 # ------------------------------------------------------------------------------
 # Waveform helpers
 # ------------------------------------------------------------------------------
-def crossings(time, wave, level, rising=True):
-    """Interpolated times where wave crosses level in the given direction."""
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def value_at(time, wave, when):
     return np.interp(when, time, wave)
 

@@ -11,10 +11,13 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
 import conversion  # noqa: E402
+import measure  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parents[2]
+ROOT = HERE.parents[1]
 
 # Code centres from -90% to +90% of full scale, odd and even codes, split so
 # that each run spans most of the range.
@@ -48,18 +51,9 @@ CPU_TIME   = re.compile(r"^Transient analysis time = (\S+)\s*$", re.MULTILINE)
 # ------------------------------------------------------------------------------
 def subcircuits(text):
     """Ports and body lines of every subcircuit, continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
     found, name = {}, None
-    for line in lines:
-        words = line.split()
+    for line in measure.logical_lines(text):
+        words = line.lower().split()
         if words[0] == ".subckt":
             name = words[1]
             found[name] = ([word for word in words[2:] if "=" not in word], [])
@@ -73,7 +67,7 @@ def subcircuits(text):
 def input_devices(cells, gate, drain):
     """Paths and widths of the comparator's nfets from gate to drain."""
     if "comparator" not in cells:
-        raise conversion.MeasureError("the netlist holds no comparator subcircuit")
+        raise measure.MeasureError("the netlist holds no comparator subcircuit")
     found = []
 
     def walk(cell, nets, path):
@@ -101,10 +95,10 @@ def offset_devices(text):
     plus = input_devices(cells, "inp", "xp")
     minus = input_devices(cells, "inn", "xn")
     if not plus:
-        raise conversion.MeasureError("the comparator has no nfet from inp to xp")
+        raise measure.MeasureError("the comparator has no nfet from inp to xp")
     widths = (sum(width for _, width in plus), sum(width for _, width in minus))
     if len(plus) != len(minus) or abs(widths[0] - widths[1]) > 0.01 * widths[1]:
-        raise conversion.MeasureError(
+        raise measure.MeasureError(
             f"the inp device has {len(plus)} fingers of {widths[0]:g} um in all, the inn device "
             f"{len(minus)} of {widths[1]:g} um")
     return [f"@m.{COMPARATOR}.{path}[delvto]" for path, _ in plus]
@@ -114,21 +108,25 @@ def offset_devices(text):
 # Decks
 # ------------------------------------------------------------------------------
 def deck_text(codes, header, netlist, offset, devices):
-    stimulus = (ROOT / "sim/adc/tran.spi").read_text().splitlines()
+    stimulus = (HERE / "tran.spi").read_text().splitlines()
     if "set num_threads=1" not in stimulus:
-        raise conversion.MeasureError("tran.spi has no control block to shift the offset in")
+        raise measure.MeasureError("tran.spi has no control block to shift the offset in")
     at = stimulus.index("set num_threads=1") + 1
     stimulus[at:at] = [line for device in devices
                        for line in (f"let shifted = {device} + {offset}", f"alter {device} = $&shifted")]
+    if ".include tran.meas" not in stimulus:
+        raise measure.MeasureError("tran.spi does not include tran.meas")
+    at = stimulus.index(".include tran.meas")
+    stimulus[at:at + 1] = (HERE / "tran.meas").read_text().splitlines()
     lines = [f"* PAMSAC whole converter, codes {' '.join(map(str, codes))}",
              f".include {header}", f".include {netlist}"]
     for parent in PARENTS:
         path = ROOT / parent
         if not path.is_file():
-            raise conversion.MeasureError(f"{parent} is missing; run make logic first")
+            raise measure.MeasureError(f"{parent} is missing; run make logic first")
         lines.append(f".include {path}")
     if not 1 <= len(codes) <= MOST_CODES:
-        raise conversion.MeasureError(f"a run takes 1 to {MOST_CODES} codes, not {len(codes)}")
+        raise measure.MeasureError(f"a run takes 1 to {MOST_CODES} codes, not {len(codes)}")
     held = list(codes) + [codes[-1]] * (MOST_CODES - len(codes))
     lines += [f".param code{index} = {code}" for index, code in enumerate(held)]
     lines.append(f".param conversions = {len(codes)}")
@@ -157,7 +155,7 @@ def simulate(run_dir, header, netlist):
         if any(line.lstrip().startswith("Error") for line in text.splitlines()):
             failed.append(f"{folder.name} (error in log)")
     if failed:
-        raise conversion.MeasureError(f"ngspice failed in {', '.join(failed)}")
+        raise measure.MeasureError(f"ngspice failed in {', '.join(failed)}")
     return folders
 
 
@@ -174,7 +172,7 @@ def cpu_minutes(text):
     """CPU time of a run's transient, from its rusage line."""
     found = CPU_TIME.findall(text)
     if len(found) != 1:
-        raise conversion.MeasureError(f"the run log holds {len(found)} transient times, not one")
+        raise measure.MeasureError(f"the run log holds {len(found)} transient times, not one")
     return float(found[0]) / 60
 
 
@@ -210,14 +208,14 @@ def main():
         folders = simulate(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
         results, excursions, minutes = [], [], []
         for folder in folders:
-            time, traces = conversion.read_raw(str(folder / "adc.raw"), conversion.TRACES + TOP_PLATES)
+            time, traces = measure.read_raw(str(folder / "adc.raw"), conversion.TRACES + TOP_PLATES)
             results.append(conversion.convert_records(time, traces, vdd, vref))
             excursions.append(top_excursion(traces, vdd))
             minutes.append(cpu_minutes((folder / "run.log").read_text(errors="replace")))
         figures, codes, inputs = combine(results, vref)
         figures["top_excursion_v"] = max(excursions)
         figures["run_cpu_min"] = max(minutes)
-    except (conversion.MeasureError, KeyError, OSError, ValueError) as error:
+    except (measure.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"adc bench failed: {error}", file=sys.stderr)
         return 1
     for code, x in sorted(zip(codes, inputs), key=lambda pair: pair[1]):

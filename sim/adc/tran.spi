@@ -4,7 +4,8 @@
 * ==============================================================================
 * Stimulus of one of the runs that sim/adc/tran.py starts side by side. The
 * script puts the models, the cells, the controller and the top level ahead of
-* this text, the input codes code0 to code4 and their number, conversions.
+* this text, the input codes code0 to code4 and their number, conversions, and
+* writes tran.meas in place of its include.
 
 * ------------------------------------------------------------------------------
 * Timing
@@ -94,7 +95,7 @@ save v(rst_n) v(done) v(cal_done) v(xdut.sample) v(srcp) v(srcn) i(vdd) i(vref)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.topp) v(xdut.topn) v(xdut.cmp) v(xdut.cmp_clk_buf)
 run
-rusage totiter tranpoints trantime
-write adc.raw
 .endc
+
+.include tran.meas
 .end

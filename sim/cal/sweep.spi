@@ -155,21 +155,7 @@ while word lt 64
   destroy all
   let word = word + 1
 end
-
-* ------------------------------------------------------------------------------
-* Figures
-* ------------------------------------------------------------------------------
-let steps_mv = 1e3*(offset[1,63] - offset[0,62])
-let range_mv = -1e3*offset[0]
-if 1e3*offset[63] lt range_mv
-  let range_mv = 1e3*offset[63]
-end
-let step_max_mv  = vecmax(steps_mv)
-let step_min_mv  = vecmin(steps_mv)
-let step_mean_mv = 1e3*(offset[63] - offset[0])/63
-echo "range_mv = $&range_mv"
-echo "step_max_mv = $&step_max_mv"
-echo "step_min_mv = $&step_min_mv"
-echo "step_mean_mv = $&step_mean_mv"
 .endc
+
+.include sweep.meas
 .end

@@ -103,7 +103,6 @@ cln   outn vss  20f
 .csparam tlong      = {tfire+0.5/fclk}
 
 .control
-let lsb                   = 1.7578125e-3
 let pretrim_range         = 48e-3
 let residual_range        = 12e-3
 let search_steps_pretrim  = 11
@@ -225,18 +224,12 @@ while phase lt 3
 end
 
 * ------------------------------------------------------------------------------
-* Phase 3 resolution at the trimmed threshold
+* Phase 3 runs at the trimmed threshold
 * ------------------------------------------------------------------------------
 * Held samples 0.9 mV above and below the offset just found, at the trim word
-* and sampling set by the last run of phase 2. The SR latch starts every run
-* with outp low (the .ic line ahead of this block), so the sample above moves it and is timed from
-* the clock edge to outp. The sample below leaves it, so it is timed to the
-* latch output and given the SR latch delay of the first.
-let resolve_wrong = 0
-let overdrive     = 0.9e-3
-let delay_above   = -1
-let delay_below   = -1
-let sr_delay      = -1
+* and sampling set by the last run of phase 2. Both runs are kept for
+* tran.meas, as the plots named in the variables above and below.
+let overdrive = 0.9e-3
 foreach sign 1 -1
   let vtest = offset_post + $sign*overdrive
   let vp = vcm + vtest/2
@@ -244,58 +237,14 @@ foreach sign 1 -1
   alter vsp dc = $&vp
   alter vsn dc = $&vn
   tran 100p $&tlong
-  let runs   = runs + 1
-  let lowest = (v(xdut.sp) + v(xdut.sn) - abs(v(xdut.sp) - v(xdut.sn)))/2
-  let tclk   = -1
-  let tset   = -1
-  meas tran tclk when v(clk)=$&half rise=1
-  if tclk lt 0
-    echo "cal: no clock edge in the resolution run"
-    quit 1
-  end
-
-  * A decision not made within the high phase counts as wrong and is timed
-  * to the end of the phase, as the controller would read it.
-  meas tran tset when lowest=$&half fall=1 from=$&tclk
-  let decision = v(outp)[length(v(outp)) - 1] gt half
-  let resolve_wrong = resolve_wrong + ((decision ne ($sign gt 0)) or (tset lt 0))
-  if tset lt 0
-    let tset = tlong
-  end
+  let runs = runs + 1
   if $sign gt 0
-    let tout = -1
-    meas tran tout when v(outp)=$&half rise=1 from=$&tclk
-    if tout lt 0
-      let tout = tlong
-    end
-    let delay_above = tout - tclk
-    let sr_delay    = tout - tset
+    set above = $curplot
   else
-    let delay_below = tset - tclk + sr_delay
+    set below = $curplot
   end
-  destroy all
 end
-let resolve_ns = 1e9*delay_above
-if delay_below gt delay_above
-  let resolve_ns = 1e9*delay_below
-end
-
-* ------------------------------------------------------------------------------
-* Figures
-* ------------------------------------------------------------------------------
-if undecided gt 3
-  echo "cal: $&undecided comparisons never resolved"
-  quit 1
-end
-let offset_pretrim_lsb = offset_pre/lsb
-let trim_code          = code
-let offset_lsb         = offset_post/lsb
-echo "offset_pretrim_lsb = $&offset_pretrim_lsb"
-echo "trim_code = $&trim_code"
-echo "offset_lsb = $&offset_lsb"
-echo "resolve_ns = $&resolve_ns"
-echo "resolve_wrong = $&resolve_wrong"
-echo "runs = $&runs"
-echo "undecided = $&undecided"
 .endc
+
+.include tran.meas
 .end

@@ -71,7 +71,7 @@ clp   outp vss  20f
 cln   outn vss  20f
 
 * ------------------------------------------------------------------------------
-* Measures
+* Runs
 * ------------------------------------------------------------------------------
 .csparam period = {period}
 .csparam half   = {vdd/2}
@@ -126,46 +126,7 @@ alter @vsp[pwl] = [ 0 $&pl $&t1 $&pl $&t1e $&ph $&t2 $&ph $&t2e $&pl $&t3 $&pl $
 alter @vsn[pwl] = [ 0 $&nl $&t1 $&nl $&t1e $&nh $&t2 $&nh $&t2e $&nl $&t3 $&nl $&t3e $&nh $&t4 $&nh $&t4e $&nl $&t5 $&nl $&t5e $&nh ]
 let tstop = 7*period
 tran 20p $&tstop
-
-* Period 1 only sets the SR latch. A failed meas keeps its old value, so
-* each starts at -100 and is checked.
-let slowest = 0
-let k       = 2
-while k le 6
-  let tfrom = (k - 0.25)*period
-  let tend  = (k + 0.5)*period
-  let tclk  = -100
-  let tp    = -100
-  let tn    = -100
-  let vheld = -100
-  meas tran tclk  when v(clk)=$&half rise=1 from=$&tfrom to=$&tend
-  meas tran tp    when v(outp)=$&half cross=1 from=$&tclk to=$&tend
-  meas tran tn    when v(outn)=$&half cross=1 from=$&tclk to=$&tend
-  meas tran vheld find v(outp) at=$&tend
-  if (tclk lt 0) or (tp lt 0) or (tn lt 0) or (vheld lt -50)
-    echo "comparator: no decision found at period $&k"
-    quit 1
-  end
-
-  * odd periods take the minus sign
-  let want = (k % 2) eq 0
-  if (vheld gt half) ne want
-    echo "comparator: wrong decision at period $&k"
-    quit 1
-  end
-  let delay = tp - tclk
-  if tn gt tp
-    let delay = tn - tclk
-  end
-  if delay gt slowest
-    let slowest = delay
-  end
-  let k = k + 1
-end
-
-let delay_ns     = 1e9*slowest
-let threshold_mv = 1e3*threshold
-echo "threshold_mv = $&threshold_mv"
-echo "delay_ns = $&delay_ns"
 .endc
+
+.include tran.meas
 .end

@@ -31,8 +31,7 @@ done
 # compile and run
 iverilog -g2012 $defines -o "$work/sar_ctrl_tb.vvp" $sources "$here/sar_ctrl_tb.sv"
 vvp -n "$work/sar_ctrl_tb.vvp" > "$work/logic.log"
-cat "$work/logic.log"
+sed -e '/^failures = /d' -e '/^reset_unknowns = /d' "$work/logic.log"
 
-# both figures must be there, or the run did not finish
-grep -q '^failures = [0-9]*$' "$work/logic.log"
-grep -q '^reset_unknowns = [0-9]*$' "$work/logic.log"
+# figures, which tran.py prints once the log holds both
+"$root/build/venv/bin/python" "$here/tran.py" --log "$work/logic.log"

@@ -10,6 +10,9 @@ import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+import measure  # noqa: E402
+
 HELD = "comparator_held"
 FIGURES = ["window_ns", "vn_estimate_mv"]
 
@@ -23,38 +26,20 @@ BALANCED = 0.1
 FORMS = {"xlat_": "flat, as extracted", "xlat.": "hierarchical, as the schematic"}
 
 
-class BenchError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Comparator of the simulated netlist
 # ------------------------------------------------------------------------------
-def logical_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def comparator_lines(text):
     """The lines of .subckt comparator through its .ends."""
-    lines = logical_lines(text)
+    lines = measure.logical_lines(text)
     starts = [index for index, line in enumerate(lines)
               if line.lower().split()[:2] == [".subckt", "comparator"]]
     if len(starts) != 1:
-        raise BenchError(f"the netlist holds {len(starts)} comparator subcircuits, not one")
+        raise measure.MeasureError(f"the netlist holds {len(starts)} comparator subcircuits, not one")
     for end in range(starts[0] + 1, len(lines)):
         if lines[end].lower().startswith(".ends"):
             return lines[starts[0]:end + 1]
-    raise BenchError("the comparator subcircuit has no .ends")
+    raise measure.MeasureError("the comparator subcircuit has no .ends")
 
 
 def held_text(lines, source):
@@ -63,9 +48,9 @@ def held_text(lines, source):
     nets = {token.lower() for line in lines[1:-1] for token in line.split()[1:]}
     for net in ("xp", "xn"):
         if net in (port.lower() for port in ports):
-            raise BenchError(f"{net} is already a comparator port")
+            raise measure.MeasureError(f"{net} is already a comparator port")
         if net not in nets:
-            raise BenchError(f"the comparator has no net {net}")
+            raise measure.MeasureError(f"the comparator has no net {net}")
     return "\n".join([f"* {HELD}, typed by sim/noise/tran.py from {source}",
                       f".subckt {HELD} {' '.join(ports)} xp xn",
                       *lines[1:-1],
@@ -80,7 +65,7 @@ def latch_prefix(lines):
     if any(line.split()[0].lower() == "xlat" and line.split()[-1].lower() == "latch"
            for line in lines[1:-1]):
         return "xlat."
-    raise BenchError("the comparator holds neither the latch instance xlat nor its nets xlat_*")
+    raise measure.MeasureError("the comparator holds neither the latch instance xlat nor its nets xlat_*")
 
 
 # ------------------------------------------------------------------------------
@@ -90,29 +75,26 @@ def deck_text(header, netlist, held, prefix):
     stimulus = (HERE / "tran.spi").read_text().splitlines()
     control = (HERE / "tran.meas").read_text().splitlines()
     if "set num_threads=1" not in control:
-        raise BenchError("tran.meas has no control block to set the latch nets in")
+        raise measure.MeasureError("tran.meas has no control block to set the latch nets in")
     at = control.index("set num_threads=1") + 1
     control[at:at] = [f"set {name} = {instance}.{prefix}{net}"
                       for name, (instance, net) in LATCH_NETS.items()]
+    if ".include tran.meas" not in stimulus:
+        raise measure.MeasureError("tran.spi does not include tran.meas")
+    at = stimulus.index(".include tran.meas")
+    stimulus[at:at + 1] = control
     lines = [stimulus[0],
              f"* netlist: {netlist}, comparator {FORMS[prefix]}",
              f".include {header}", f".include {netlist}", f".include {held}"]
-    return "\n".join(lines + stimulus[1:] + control) + "\n"
+    return "\n".join(lines + stimulus[1:]) + "\n"
 
 
 def read_log(text):
     """Figures and the latch state that the run echoed."""
-    if any(line.lstrip().startswith("Error") for line in text.splitlines()):
-        raise BenchError("ngspice reported an error")
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"the run printed {name} {len(found)} times, not once")
-        figures[name] = float(found[0])
+    figures = measure.log_figures(text, FIGURES)
     state = re.findall(r"^latch_state yp (\S+) yn (\S+) sp (\S+) sn (\S+)\s*$", text, re.MULTILINE)
     if len(state) != 1:
-        raise BenchError("the run printed no latch state")
+        raise measure.MeasureError("the run printed no latch state")
     return figures, dict(zip(["yp", "yn", "sp", "sn"], map(float, state[0])))
 
 
@@ -139,9 +121,9 @@ def main():
             code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir,
                                   stdout=log, stderr=subprocess.STDOUT).returncode
         if code != 0:
-            raise BenchError(f"ngspice exited with {code}")
+            raise measure.MeasureError(f"ngspice exited with {code}")
         figures, state = read_log((run_dir / "run.log").read_text(errors="replace"))
-    except (BenchError, KeyError, OSError, ValueError) as error:
+    except (measure.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
     print(f"# netlist {netlist}, comparator {FORMS[prefix]}")

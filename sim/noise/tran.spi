@@ -4,7 +4,7 @@
 * ==============================================================================
 * sim/noise/tran.py puts the models, the cells and comparator_held, a copy of
 * the simulated comparator with xp and xn brought out as ports, ahead of this
-* text, and sim/noise/tran.meas after it.
+* text, and writes sim/noise/tran.meas in place of its include.
 *
 * The figure is an estimate. ngspice has no periodic noise analysis and its
 * devices are silent in transient, so the noise density is taken from .noise
@@ -79,3 +79,6 @@ lhn   nn   hold 1e3
 
 .csparam half  = {vdd/2}
 .csparam tfire = {tfire}
+
+.include tran.meas
+.end

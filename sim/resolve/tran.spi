@@ -84,7 +84,7 @@ clp   outp vss  20f
 cln   outn vss  20f
 
 * ------------------------------------------------------------------------------
-* Measures
+* Runs
 * ------------------------------------------------------------------------------
 .csparam period = {period}
 .csparam half   = {vdd/2}
@@ -135,81 +135,7 @@ alter @vsp[pwl] = [ 0 $&pl $&t1 $&pl $&t1e $&ph $&t2 $&ph $&t2e $&pl ]
 alter @vsn[pwl] = [ 0 $&nl $&t1 $&nl $&t1e $&nh $&t2 $&nh $&t2e $&nl ]
 let tstop = 8*period
 tran 20p $&tstop
-
-* decisions and expected outp
-compose fire   values 1 2 3 4 5 6 7
-compose expect values 0 1 1 1 0 0 0
-let sp     = v(xdut.sp)
-let sn     = v(xdut.sn)
-let lowest = (sp + sn - abs(sp - sn))/2
-
-* A failed meas keeps its old value, so each starts at -100 and is checked.
-let wrong   = 0
-let slowest = 0
-let count   = length(fire)
-let i       = 0
-while i lt count
-  let k     = fire[i]
-  let tfrom = (k - 0.25)*period
-  let tend  = (k + 0.5)*period
-  let tclk  = -100
-  let tset  = -100
-  let vheld = -100
-  meas tran tclk  when v(clk)=$&half rise=1 from=$&tfrom to=$&tend
-  meas tran tset  when lowest=$&half fall=1 from=$&tclk to=$&tend
-  meas tran vheld find v(outp) at=$&tend
-  if (tclk lt 0) or (tset lt 0) or (vheld lt -50)
-    echo "resolve: no decision found at period $&k"
-    quit 1
-  end
-  let want = expect[i]
-  let wrong = wrong + ((vheld gt half) ne want)
-
-  * SR latch output where it moves, latch output where it holds
-  let delay = tset - tclk
-  if i gt 0
-    let before = expect[i - 1]
-    if want ne before
-      let tp = -100
-      let tn = -100
-      meas tran tp when v(outp)=$&half cross=1 from=$&tclk to=$&tend
-      meas tran tn when v(outn)=$&half cross=1 from=$&tclk to=$&tend
-      if (tp lt 0) or (tn lt 0)
-        echo "resolve: the SR latch did not move at period $&k"
-        quit 1
-      end
-      let delay = tp - tclk
-      if tn gt tp
-        let delay = tn - tclk
-      end
-    end
-  end
-  if (i gt 0) and (delay gt slowest)
-    let slowest = delay
-  end
-  let i = i + 1
-end
-if wrong gt 0
-  echo "wrong_decisions = $&wrong"
-  quit 1
-end
-
-* current over one period
-let charge = -100
-let tfrom2 = 1.9*period
-let tfrom3 = 2.9*period
-meas tran charge integ i(vdda) from=$&tfrom2 to=$&tfrom3
-if charge eq -100
-  echo "resolve: the supply charge was not found"
-  quit 1
-end
-
-* figures
-let delay_ns     = 1e9*slowest
-let current_ua   = -1e6*charge*10e6
-let threshold_mv = 1e3*threshold
-echo "threshold_mv = $&threshold_mv"
-echo "delay_ns = $&delay_ns"
-echo "current_ua = $&current_ua"
 .endc
+
+.include tran.meas
 .end

@@ -63,29 +63,7 @@ xloadn2 0 topn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 * ------------------------------------------------------------------------------
 .options reltol=1e-5 method=gear
 .tran 0.1n {stop} 0 2n
-.save v(topp) v(topn) v(dhp8) v(dln8) v(en) v(vdd) v(vrefs)
+.save v(topp) v(topn) v(dhp8) v(dln8) v(en) v(vdd)
 
-.control
-run
-meas tran supply find v(vdd) at=1n
-meas tran reference find v(vrefs) at=1n
-let half = supply/2
-meas tran edge_p when v(dhp8)=half rise=1
-meas tran edge_n when v(dln8)=half fall=1
-let edge = edge_p
-if edge_n < edge_p
-  let edge = edge_n
-end
-let difference = v(topp) - v(topn)
-let probe = edge + 25n
-let settled = edge + 500n
-meas tran before find difference at=$&edge
-meas tran residual find difference at=$&probe
-meas tran final find difference at=$&settled
-let lsb = 2*reference/1024
-let error_lsb = abs(residual - final)/lsb
-let step_mv = 1000*abs(final - before)
-echo "error_lsb = $&error_lsb"
-echo "step_mv = $&step_mv"
-.endc
+.include tran.meas
 .end

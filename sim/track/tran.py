@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tran.py  Sampled gain error and harmonics of the track bench
+# tran.py  Sampled error and switch timing of the track bench
 # ==============================================================================
 import argparse
 import os
@@ -9,7 +9,9 @@ import re
 import sys
 
 import numpy as np
-from spicelib import RawRead
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import measure  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -20,9 +22,9 @@ STEP_SAMPLES      = 2             # conversions of the full-scale step ahead of 
 CODES             = 1024
 STATIC_GAIN_RANGE = (0.5, 1.2)    # the range units attenuate the held value by under 10 %
 
-
-class BenchError(RuntimeError):
-    """The run left nothing that can be judged."""
+# break-before-make times that the deck prints in seconds
+TIMES = ["sample_off", "range_start", "range_off", "drive_start", "gate_margin", "drive_margin",
+         "release_off", "range_close", "release_margin"]
 
 
 # ------------------------------------------------------------------------------
@@ -35,51 +37,18 @@ def deck_parameters(deck, names):
     for name in names:
         match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
         if not match:
-            raise BenchError(f"{deck}: no numeric .param {name}")
+            raise measure.MeasureError(f"{deck}: no numeric .param {name}")
         values[name] = float(match.group(1))
     return values
 
 
-def read_waveforms(path, names):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no raw file")
-    try:
-        raw = RawRead(str(path), traces_to_read="*", verbose=False)
-        time = np.abs(np.real(raw.get_axis()))
-        waves = {name: np.real(raw.get_wave(name)) for name in names}
-    except BenchError:
-        raise
-    except Exception as error:
-        raise BenchError(f"{path}: unreadable raw file ({error})") from error
-    if time.size < 2 or np.any(np.diff(time) < 0):
-        raise BenchError(f"{path}: time axis is empty or not increasing")
-    for name, wave in waves.items():
-        if wave.size != time.size or not np.all(np.isfinite(wave)):
-            raise BenchError(f"{path}: trace {name} is garbled")
-    return time, waves
-
-
 # ------------------------------------------------------------------------------
-# Measurements
+# Figures
 # ------------------------------------------------------------------------------
-def falling_edges(time, signal, threshold):
-    """Interpolated times at which signal falls through threshold."""
-    above = signal >= threshold
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def fit_tone(instants, values, frequency):
-    """Least-squares sine of known frequency with offset; returns phasor, offset, residual."""
-    phase = 2 * np.pi * frequency * np.asarray(instants)
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
-    if len(values) <= basis.shape[1]:
-        raise BenchError(f"{len(values)} samples cannot be fitted")
-    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    residual = values - basis @ coefficients
-    return complex(coefficients[0], coefficients[1]), coefficients[2], residual
+def timing_figures(text):
+    """Break-before-make times of the first sample and the next track start, in ns."""
+    printed = measure.log_figures(text, TIMES)
+    return {f"{name}_ns": 1e9 * printed[name] for name in TIMES}
 
 
 def track_figures(time, waves, parameters):
@@ -88,14 +57,14 @@ def track_figures(time, waves, parameters):
     held = waves["v(topp)"] - waves["v(topn)"]
     source = waves["v(srcp)"] - waves["v(srcn)"]
     if enable.max() - enable.min() < 0.5:
-        raise BenchError("track enable never switches")
+        raise measure.MeasureError("track enable never switches")
     threshold = 0.5 * (enable.max() + enable.min())
-    edges = falling_edges(time, enable, threshold)
+    edges = measure.crossings(time, enable, threshold, rising=False)
     edges = edges[edges + HOLD_DELAY <= time[-1]]
 
     expected = int(parameters["samples"]) + STEP_SAMPLES
     if edges.size != expected:
-        raise BenchError(f"{edges.size} samples taken, {expected} expected")
+        raise measure.MeasureError(f"{edges.size} samples taken, {expected} expected")
 
     lsb = 2 * parameters["vref"] / CODES
     step_edge = edges[STEP_SAMPLES - 1] - TRACK_MARGIN
@@ -109,10 +78,10 @@ def track_figures(time, waves, parameters):
     step_held = np.interp(steps + HOLD_DELAY, time, held)
     step_input = np.interp(steps, time, source)
     if abs(step_input[0] - step_input[-1]) < 0.5 * parameters["tone_vpp"]:
-        raise BenchError("the step samples see no full-scale step")
+        raise measure.MeasureError("the step samples see no full-scale step")
     static_gain = (step_held[0] - step_held[-1]) / (step_input[0] - step_input[-1])
     if not STATIC_GAIN_RANGE[0] < static_gain < STATIC_GAIN_RANGE[1]:
-        raise BenchError(f"static gain {static_gain:.4g} is outside {STATIC_GAIN_RANGE}")
+        raise measure.MeasureError(f"static gain {static_gain:.4g} is outside {STATIC_GAIN_RANGE}")
 
     # The gain is the held phasor projected on the input's phasor at the same
     # instants, so an inverted tone reads -200 % and not 0 %.
@@ -120,11 +89,11 @@ def track_figures(time, waves, parameters):
     samples = np.interp(instants + HOLD_DELAY, time, held) / static_gain
     inputs = np.interp(instants, time, source)
     frequency = parameters["tone_frequency"]
-    held_phasor, _, residual = fit_tone(instants, samples, frequency)
-    input_phasor, _, _ = fit_tone(instants, inputs, frequency)
+    held_phasor, _, residual = measure.fit_sine(instants, samples, frequency)
+    input_phasor, _, _ = measure.fit_sine(instants, inputs, frequency)
     ideal = parameters["tone_vpp"] / 2
     if abs(abs(input_phasor) / ideal - 1) > 0.01:
-        raise BenchError(f"input tone is {abs(input_phasor):.4g} V, not {ideal:.4g} V")
+        raise measure.MeasureError(f"input tone is {abs(input_phasor):.4g} V, not {ideal:.4g} V")
     gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
 
     # Excursion from the first sample on, because until then the plates are
@@ -149,16 +118,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="track bench post-processing")
     parser.add_argument("--raw", type=pathlib.Path, default=folder / "track.raw")
     parser.add_argument("--deck", type=pathlib.Path, default=folder / "run.sp")
+    parser.add_argument("--log", type=pathlib.Path, default=folder / "run.log")
     arguments = parser.parse_args(argv)
     try:
         parameters = deck_parameters(arguments.deck, ("tone_frequency", "tone_vpp", "samples", "vref", "vdd"))
-        time, waves = read_waveforms(arguments.raw, ("v(en)", "v(topp)", "v(topn)", "v(srcp)", "v(srcn)"))
-        figures = track_figures(time, waves, parameters)
-    except (BenchError, OSError) as error:
+        time, waves = measure.read_raw(arguments.raw, ["v(en)", "v(topp)", "v(topn)", "v(srcp)", "v(srcn)"])
+        figures = timing_figures(measure.read_log(arguments.log))
+        figures.update(track_figures(time, waves, parameters))
+    except (measure.MeasureError, OSError) as error:
         print(f"track: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -98,64 +98,5 @@ cw_bhn2   bhn2   0  1f
 .save v(topp) v(topn) v(en) v(srcp) v(srcn) v(vdd) v(range) v(xswp.enb) v(xrangep6.enb)
 +     v(uhp6) v(uhn6)
 
-.control
-run
-set filetype=binary
-write track.raw v(topp) v(topn) v(en) v(srcp) v(srcn)
-
-* break before make at the first sample
-* A gate starts to change once its control is 10 % of the supply away from
-* the rail it leaves, and is off once the control is within 10 % of its off
-* rail.
-meas tran supply     find v(vdd) at=1n
-let low   = 0.1*supply
-let half  = 0.5*supply
-let high  = 0.9*supply
-let first = track_end - 10n
-meas tran opened     when v(en)=half            fall=1 from=$&first
-meas tran sample_n   when v(en)=low             fall=1 from=$&first
-meas tran sample_p   when v(xswp.enb)=high      rise=1 from=$&first
-meas tran range_n0   when v(range)=high         fall=1 from=$&first
-meas tran range_p0   when v(xrangep6.enb)=low   rise=1 from=$&first
-meas tran range_n    when v(range)=low          fall=1 from=$&first
-meas tran range_p    when v(xrangep6.enb)=high  rise=1 from=$&first
-meas tran drive_6    when v(uhp6)=high          fall=1 from=$&first
-let sample_off   = (sample_n + sample_p + abs(sample_n - sample_p))/2 - opened
-let range_start  = (range_n0 + range_p0 - abs(range_n0 - range_p0))/2 - opened
-let range_off    = (range_n + range_p + abs(range_n - range_p))/2 - opened
-let drive_start  = drive_6 - opened
-let gate_margin  = range_start - sample_off
-let drive_margin = drive_start - range_off
-
-* release before the range gates close, at the next track start
-let next = opened + 200n
-meas tran closed     when v(en)=half            rise=1 from=$&next
-meas tran release_p6 when v(uhp6)=high          rise=1 from=$&next
-meas tran release_n6 when v(uhn6)=high          rise=1 from=$&next
-meas tran range_c0   when v(range)=low          rise=1 from=$&next
-meas tran range_c1   when v(xrangep6.enb)=high  fall=1 from=$&next
-let release_off    = (release_p6 + release_n6 + abs(release_p6 - release_n6))/2 - closed
-let range_close    = (range_c0 + range_c1 - abs(range_c0 - range_c1))/2 - closed
-let release_margin = range_close - release_off
-
-* figures in ns
-let sample_off_ns     = 1e9*sample_off
-let range_start_ns    = 1e9*range_start
-let range_off_ns      = 1e9*range_off
-let drive_start_ns    = 1e9*drive_start
-let gate_margin_ns    = 1e9*gate_margin
-let drive_margin_ns   = 1e9*drive_margin
-let release_off_ns    = 1e9*release_off
-let range_close_ns    = 1e9*range_close
-let release_margin_ns = 1e9*release_margin
-echo "sample_off_ns = $&sample_off_ns"
-echo "range_start_ns = $&range_start_ns"
-echo "range_off_ns = $&range_off_ns"
-echo "drive_start_ns = $&drive_start_ns"
-echo "gate_margin_ns = $&gate_margin_ns"
-echo "drive_margin_ns = $&drive_margin_ns"
-echo "release_off_ns = $&release_off_ns"
-echo "range_close_ns = $&range_close_ns"
-echo "release_margin_ns = $&release_margin_ns"
-.endc
+.include tran.meas
 .end

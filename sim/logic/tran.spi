@@ -1,6 +1,6 @@
 sar_ctrl gate netlist through reset, calibration and one conversion
 * ==============================================================================
-* gates.spi  Controller gate netlist in reset, calibration and conversion
+* tran.spi  Controller gate netlist in reset, calibration and conversion
 * ==============================================================================
 .include ../../build/logic/sar_ctrl.spice
 
@@ -110,50 +110,7 @@ save vdd clk rst_n cmp cal_done done cmp_clk sample
 + trim5 trim4 trim3 trim2 trim1 trim0 i(vdd)
 + period_value release_value
 tran 1n 3.7u
-let supply_voltage = v(vdd)[0]
-let half = supply_voltage / 2
-let period = v(period_value)[0]
-let release_time = v(release_value)[0]
-
-* calibration time and trim word
-meas tran cal_rise when v(cal_done)=$&half rise=1
-let cal_time_us = (cal_rise - release_time) / 1u
-let probe = cal_rise + 20n
-meas tran t5 find v(trim5) at=$&probe
-meas tran t4 find v(trim4) at=$&probe
-meas tran t3 find v(trim3) at=$&probe
-meas tran t2 find v(trim2) at=$&probe
-meas tran t1 find v(trim1) at=$&probe
-meas tran t0 find v(trim0) at=$&probe
-let trim_code = 32 * (t5 gt half) + 16 * (t4 gt half) + 8 * (t3 gt half) + 4 * (t2 gt half) + 2 * (t1 gt half) + (t0 gt half)
-
-* first code
-meas tran done_rise when v(done)=$&half rise=1
-let probe = done_rise + 20n
-meas tran d9 find v(data9) at=$&probe
-meas tran d8 find v(data8) at=$&probe
-meas tran d7 find v(data7) at=$&probe
-meas tran d6 find v(data6) at=$&probe
-meas tran d5 find v(data5) at=$&probe
-meas tran d4 find v(data4) at=$&probe
-meas tran d3 find v(data3) at=$&probe
-meas tran d2 find v(data2) at=$&probe
-meas tran d1 find v(data1) at=$&probe
-meas tran d0 find v(data0) at=$&probe
-let first_code = 512 * (d9 gt half) + 256 * (d8 gt half) + 128 * (d7 gt half) + 64 * (d6 gt half) + 32 * (d5 gt half) + 16 * (d4 gt half) + 8 * (d3 gt half) + 4 * (d2 gt half) + 2 * (d1 gt half) + (d0 gt half)
-let done_delay_us = (done_rise - cal_rise) / 1u
-
-* supply current over the first conversion, without the clock input charge
-let span_end = cal_rise + 14 * period
-meas tran supply avg i(vdd) from=$&cal_rise to=$&span_end
-let idd_ua = -supply / 1u
-
-echo "cal_time_us = $&cal_time_us"
-echo "trim_code = $&trim_code"
-echo "first_code = $&first_code"
-echo "done_delay_us = $&done_delay_us"
-echo "idd_ua = $&idd_ua"
-rusage time totaltime
 .endc
 
+.include tran.meas
 .end

@@ -1,0 +1,18 @@
+# ==============================================================================
+# tran.py  Decision delay and threshold of the comparator bench
+# ==============================================================================
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+import measure  # noqa: E402
+
+DECISIONS = 5                      # periods 2 to 6
+
+
+def main(argv=None):
+    return measure.post_step("comparator", lambda text, _: measure.decision_figures(text, DECISIONS), argv=argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+# ==============================================================================
+# measure.py  Raw files, logs, crossings and spectra of the benches
+# ==============================================================================
+"""Measures that several benches share, imported by each bench's tran.py."""
+
+import argparse
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A run left nothing that can be judged."""
+
+
+# ------------------------------------------------------------------------------
+# Raw files and logs
+# ------------------------------------------------------------------------------
+def read_raw(path, names):
+    """Time and the named traces of a transient raw file."""
+    from spicelib import RawRead
+
+    path = str(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"raw file missing: {path}")
+    try:
+        raw = RawRead(path, traces_to_read="*", verbose=False)
+        available = {name.lower(): name for name in raw.get_trace_names()}
+        time = np.abs(np.real(np.asarray(raw.get_axis())))
+    except Exception as error:
+        raise MeasureError(f"raw file unreadable: {path}: {error}") from error
+    traces = {}
+    for name in names:
+        key = name.lower()
+        if key not in available:
+            raise MeasureError(f"trace {name} not in {path}")
+        traces[name] = np.real(np.asarray(raw.get_trace(available[key]).get_wave(), dtype=complex))
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError(f"time axis of {path} is empty or not increasing")
+    for name, wave in traces.items():
+        if wave.size != time.size or not np.all(np.isfinite(wave)):
+            raise MeasureError(f"trace {name} of {path} is garbled")
+    return time, traces
+
+
+def log_figures(text, names):
+    """Values printed once each as "name = number" in a run log."""
+    if any(line.lstrip().startswith("Error") for line in text.splitlines()):
+        raise MeasureError("ngspice reported an error")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"the log prints {name} {len(found)} times, not once")
+        try:
+            figures[name] = float(found[0])
+        except ValueError as error:
+            raise MeasureError(f"{name} = {found[0]} is not a number") from error
+    return figures
+
+
+def log_series(text, name):
+    """Every value printed as "name = number" in a run log, in order."""
+    if any(line.lstrip().startswith("Error") for line in text.splitlines()):
+        raise MeasureError("ngspice reported an error")
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"the log prints no {name}")
+    try:
+        return [float(value) for value in found]
+    except ValueError as error:
+        raise MeasureError(f"a value of {name} is not a number") from error
+
+
+def without_failed_measures(text, names):
+    """The log less the error lines of the named measures, which a search may fail."""
+    failed = re.compile(r"^\s*Error:\s*measure\s+(\S+)")
+    expected = {name.lower() for name in names}
+    kept = []
+    for line in text.splitlines():
+        match = failed.match(line)
+        if not (match and match.group(1).lower() in expected):
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def read_log(path):
+    """Text of a run log."""
+    path = str(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"run log missing: {path}")
+    return pathlib.Path(path).read_text(errors="replace")
+
+
+def corner_value(name):
+    """A corner value that signoff passes to every script, SIGNOFF_VREF for vref."""
+    key = f"SIGNOFF_{name.upper()}"
+    if key not in os.environ:
+        raise MeasureError(f"{key} is not set")
+    try:
+        return float(os.environ[key])
+    except ValueError as error:
+        raise MeasureError(f"{key} = {os.environ[key]} is not a number") from error
+
+
+def decision_figures(text, decisions):
+    """Threshold (mV) and the slowest of the timed decisions (ns) of a comparator deck."""
+    delays = log_series(text, "delay")
+    if len(delays) != decisions:
+        raise MeasureError(f"the log times {len(delays)} decisions, not {decisions}")
+    threshold = log_figures(text, ["threshold"])["threshold"]
+    return {"threshold_mv": 1e3 * threshold, "delay_ns": 1e9 * max(delays)}
+
+
+def post_step(bench, compute, log="run.log", options=(), argv=None):
+    """Post step of a deck bench: prints compute(log text, arguments), returns 1 on a failure.
+
+    options holds (flags, keywords) pairs of further arguments for the parser.
+    """
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(description=f"{bench} bench post-processing")
+    parser.add_argument("--log", type=pathlib.Path, default=folder / log)
+    parser.add_argument("--deck", type=pathlib.Path, default=folder / "run.sp")
+    for flags, keywords in options:
+        parser.add_argument(*flags, **keywords)
+    arguments = parser.parse_args(argv)
+    try:
+        figures = compute(read_log(arguments.log), arguments)
+    except (MeasureError, OSError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
+    """Figures as "name = value" lines, six digits as ngspice echoes them."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+def crossings(time, wave, level, rising=True):
+    """Interpolated times at which wave crosses level in the given direction."""
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+# ------------------------------------------------------------------------------
+# Sine fit and spectrum
+# ------------------------------------------------------------------------------
+def fit_sine(instants, values, frequency):
+    """Least-squares sine of known frequency with offset: phasor, offset and residual."""
+    phase = 2 * np.pi * frequency * np.asarray(instants, dtype=float)
+    values = np.asarray(values, dtype=float)
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    if values.size != phase.size or values.size <= basis.shape[1]:
+        raise MeasureError(f"{values.size} samples cannot be fitted")
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ coefficients
+    return complex(coefficients[0], coefficients[1]), float(coefficients[2]), residual
+
+
+def sinad_db(record, signal_bin):
+    """SINAD of a coherently sampled record, no window, against the signal itself."""
+    record = np.asarray(record, dtype=float)
+    size = record.size
+    if size < 8 or not 0 < signal_bin < size // 2:
+        raise MeasureError(f"bin {signal_bin} of a {size}-point record is no tone")
+    # one-sided power, the Nyquist bin of an even record counted once
+    power = 2 * np.abs(np.fft.rfft(record - np.mean(record))) ** 2
+    if size % 2 == 0:
+        power[-1] /= 2
+    signal = power[signal_bin]
+    rest = np.sum(power[1:]) - signal
+    if signal <= 0 or rest <= 0:
+        raise MeasureError("the record holds no signal or no error")
+    return float(10 * np.log10(signal / rest))
+
+
+def enob_bits(sinad):
+    """Effective number of bits of a SINAD in dB."""
+    return (sinad - 1.76) / 6.02

@@ -1,0 +1,331 @@
+# ==============================================================================
+# tran.py  Block runs of one sample, then the converter model
+# ==============================================================================
+"""Command bench of the model figures: four block runs and the Python model."""
+
+import json
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT / "sim"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import measure  # noqa: E402
+from converter import SWITCHED, TRIM_BITS, Blocks, calibrate  # noqa: E402
+import records  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+SIDES         = ("p", "n")
+HALVES        = ("h", "l")
+RANGE_BITS    = (6, 5, 2)
+LOGIC_DELAY   = 2e-9          # register clock to driver input, taken off the high phase
+CAL_DECK      = ROOT / "sim/cal/tran.spi"
+TRACK_DECK    = ROOT / "sim/track/tran.spi"
+NOISE_BENCH   = ROOT / "sim/noise/tran.py"
+TRIAL_WORDS   = (33, 34, 36, 40, 48)      # word 32 plus one bit; bit 5 from word 0
+TRACK_PHASES  = 11                        # sampling phases of the short track run
+TRACK_STRIDE  = 2                         # tone cycles between samples, in elevenths
+TRACK_HOLD    = 100e-9                    # held value read this long after the sample opens
+HARMONICS     = range(2, 6)
+MODEL_SEED    = 7919                      # noise of the model, offset from the mismatch seed
+RAMP_DECIMATION = 64                      # ramp points kept for the transfer plot
+
+
+class BenchError(Exception):
+    pass
+
+
+def slot_of(side, bit, half):
+    """Slot of one half in the DAC step run: P then N, bit 8 first, VREF half first."""
+    return (0 if side == "p" else 2 * SWITCHED) + 2 * (SWITCHED - 1 - bit) + HALVES.index(half)
+
+
+def driver_sources():
+    """Sources of the driver inputs: each half swings in its own slot."""
+    lines = ["* driver inputs, typed by sim/model/tran.py"]
+    for side in SIDES:
+        for bit in reversed(range(SWITCHED)):
+            for half in HALVES:
+                slot = slot_of(side, bit, half)
+                if half == "h":
+                    wave = f"pulse(0 {{vdd}} {{first+{slot}*slot}} {{tedge}} {{tedge}} {{hold}} 1)"
+                else:
+                    wave = f"pulse({{vdd}} 0 {{first+{slot}*slot}} {{tedge}} {{tedge}} {{hold}} 1)"
+                nets = [f"d{side}{half}{bit}"]
+                if half == "h" and bit in RANGE_BITS:
+                    nets.append(f"u{side}{half}{bit}")
+                for net in nets:
+                    lines.append(f"v{net} s{net} 0 {wave}")
+                    lines.append(f"r{net} s{net} {net} {{rclk}}")
+    return lines
+
+
+def circuit_lines(deck):
+    """A bench deck's lines after its title, up to its measures."""
+    lines = pathlib.Path(deck).read_text().splitlines()[1:]
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:1] == [".control"] or words[:1] == [".end"] or words[:2] == [".include", "tran.meas"]:
+            return lines[:index]
+    raise BenchError(f"{deck} has no measures to stop at")
+
+
+def set_parameter(lines, name, value):
+    pattern = re.compile(rf"^\.param\s+{name}\s*=")
+    found = [index for index, line in enumerate(lines) if pattern.match(line)]
+    if len(found) != 1:
+        raise BenchError(f"the deck sets .param {name} {len(found)} times, not once")
+    lines[found[0]] = f".param {name} = {value}"
+    return lines
+
+
+def dac_deck(header, netlist):
+    lines = circuit_lines(HERE / "tran.spi")
+    return "\n".join(["* PAMSAC model bench, DAC steps", f".include {header}", f".include {netlist}",
+                      *lines, *driver_sources(), f".include {HERE / 'tran.meas'}", ".end"]) + "\n"
+
+
+def offset_deck(header, netlist):
+    lines = circuit_lines(CAL_DECK)
+    return "\n".join(["* PAMSAC model bench, comparator offset and trim steps", f".include {header}",
+                      f".include {netlist}", *lines, f".include {HERE / 'offset.meas'}", ".end"]) + "\n"
+
+
+def track_deck(header, netlist):
+    lines = circuit_lines(TRACK_DECK)
+    lines = [line for line in lines if not re.match(r"^\.(tran|save|options)\b", line.lower())]
+    lines = set_parameter(lines, "samples", TRACK_PHASES)
+    lines = set_parameter(lines, "conversion_cycles", f"{{{TRACK_STRIDE}*fclk/({TRACK_PHASES}*tone_frequency)}}")
+    control = [".options reltol=1e-4 method=gear",
+               ".tran 1n {stop} 0 20n",
+               ".save v(topp) v(topn) v(en) v(srcp) v(srcn)",
+               ".control", "run", "set filetype=binary",
+               "write model_track.raw v(topp) v(topn) v(en) v(srcp) v(srcn)", ".endc"]
+    return "\n".join(["* PAMSAC model bench, short track run", f".include {header}", f".include {netlist}",
+                      *lines, *control, ".end"]) + "\n"
+
+
+def run_ngspice(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT).returncode
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} in the {name} run")
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Figures of the block runs
+# ------------------------------------------------------------------------------
+def dac_figures(folder, fclk, tedge, charge=40e-15):
+    """Settled steps, unsettled shares and top-plate capacitance of both sides."""
+    deck = (HERE / "tran.spi").read_text()
+    timing = {}
+    for name in ("first", "slot", "hold", "inject", "charge_slot"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)(n?)\s*$", deck, re.MULTILINE)
+        if not match:
+            raise BenchError(f"tran.spi has no numeric .param {name}")
+        timing[name] = float(match.group(1)) * (1e-9 if match.group(2) else 1)
+    times, traces = measure.read_raw(folder / "model_dac.raw", ["v(topp)", "v(topn)"])
+
+    def at(side, when):
+        return float(np.interp(when, times, traces[f"v(top{side})"]))
+
+    decide = 0.5 / fclk - LOGIC_DELAY
+    step, left, capacitance = {}, {}, {}
+    for side in SIDES:
+        step[side], left[side] = np.zeros((SWITCHED, 2)), np.zeros((SWITCHED, 2))
+        for bit in range(SWITCHED):
+            for column, half in enumerate(HALVES):
+                start = timing["first"] + slot_of(side, bit, half) * timing["slot"]
+                before = at(side, start - 1e-9)
+                settled = at(side, start + tedge / 2 + decide)
+                final = at(side, start + timing["hold"] - 1e-9)
+                moved = final - before
+                if (half == "h") != (moved < 0) or abs(moved) < 1e-4:
+                    raise BenchError(f"half {half}{bit} of side {side} moved its plate by {moved:.3g} V")
+                step[side][bit, column] = abs(moved)
+                left[side][bit, column] = (final - settled) / moved
+        start = timing["first"] + (timing["charge_slot"] + SIDES.index(side)) * timing["slot"]
+        jump = at(side, start + timing["inject"] + 5e-9) - at(side, start - 1e-9)
+        if jump <= 0:
+            raise BenchError(f"the charge into top plate {side} moved it by {jump:.3g} V")
+        capacitance[side] = charge / jump
+    return step, left, capacitance
+
+
+def offset_figures(text):
+    names = [f"offset_w{word}" for word in (32, *TRIAL_WORDS, 0)] + ["trim_code", "offset_trimmed",
+                                                                    "undecided", "runs"]
+    found = measure.log_figures(text, names)
+    steps = np.array([found[f"offset_w{word}"] - found["offset_w32"] for word in TRIAL_WORDS]
+                     + [found["offset_w32"] - found["offset_w0"]])
+    if steps.size != TRIM_BITS:
+        raise BenchError("the offset run gives no step for every trim bit")
+    return found, steps
+
+
+def track_figures(folder, vdd, vpp, frequency):
+    """Sampled gain error and harmonics of the short track run, input-referred."""
+    times, waves = measure.read_raw(folder / "model_track.raw", ["v(en)", "v(topp)", "v(topn)",
+                                                                 "v(srcp)", "v(srcn)"])
+    held = waves["v(topp)"] - waves["v(topn)"]
+    source = waves["v(srcp)"] - waves["v(srcn)"]
+    edges = measure.crossings(times, waves["v(en)"], vdd / 2, rising=False)
+    edges = edges[edges + TRACK_HOLD <= times[-1]]
+    if edges.size != TRACK_PHASES + 2:
+        raise BenchError(f"the track run sampled {edges.size} times, not {TRACK_PHASES + 2}")
+
+    # two step samples give the static gain that the range units set
+    step_held = np.interp(edges[:2] + TRACK_HOLD, times, held)
+    step_input = np.interp(edges[:2], times, source)
+    if abs(step_input[0] - step_input[1]) < vpp / 2:
+        raise BenchError("the step samples of the track run see no full-scale step")
+    static_gain = (step_held[0] - step_held[1]) / (step_input[0] - step_input[1])
+
+    instants = edges[2:]
+    samples = np.interp(instants + TRACK_HOLD, times, held) / static_gain
+    inputs = np.interp(instants, times, source)
+    held_phasor, _, residual = measure.fit_sine(instants, samples, frequency)
+    input_phasor, _, _ = measure.fit_sine(instants, inputs, frequency)
+    if abs(abs(input_phasor) / (vpp / 2) - 1) > 0.01:
+        raise BenchError(f"the track run's tone is {abs(input_phasor):.4g} V, not {vpp / 2:.4g} V")
+    gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
+
+    # phase of the input tone at each instant, sine at zero
+    phase = np.angle(input_phasor * np.exp(1j * 2 * np.pi * frequency * instants)) + np.pi / 2
+    basis = np.column_stack([function(order * phase) for order in HARMONICS for function in (np.cos, np.sin)])
+    coefficients, *_ = np.linalg.lstsq(basis, residual, rcond=None)
+    return {"gain_error": gain - 1,
+            "harmonics": coefficients.reshape(-1, 2),
+            "harm_mv": 1e3 * float(np.sqrt(np.mean(residual ** 2))),
+            "static_gain": static_gain}
+
+
+def noise_figure(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(NOISE_BENCH)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    (folder / "noise.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the noise run failed: {result.stderr.strip()}")
+    return measure.log_figures(result.stdout, ["vn_estimate_mv"])["vn_estimate_mv"] * 1e-3
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+def model_figures(blocks, transistor, seed):
+    """Calibration, static transfer and tone of the model; figures and records."""
+    rng = np.random.default_rng(MODEL_SEED + seed)
+    lsb = blocks.lsb()
+    code = calibrate(blocks, rng)
+    threshold = float(blocks.offset(code))
+    ramp_inputs, ramp_codes = records.ramp(blocks, threshold)
+    dnl, inl = records.linearity(ramp_codes)
+    tone_codes = records.tone(blocks, threshold, rng)
+    sinad = measure.sinad_db(tone_codes, records.TONE_BIN)
+    transfer = np.polyfit(ramp_inputs[(ramp_codes > 0) & (ramp_codes < 1023)],
+                          ramp_codes[(ramp_codes > 0) & (ramp_codes < 1023)], 1)
+    figures = {
+        "enob_bits":             measure.enob_bits(sinad),
+        "sinad_db":              sinad,
+        "nonmonotonic_codes":    records.falling_codes(ramp_codes),
+        "missing_codes":         records.missing_codes(ramp_codes),
+        "dnl_max_lsb":           float(np.max(np.abs(dnl))),
+        "inl_max_lsb":           float(np.max(np.abs(inl))),
+        "range_v":               512 / transfer[0],
+        "trim_code_model":       code,
+        "offset_model_lsb":      threshold / lsb,
+        "offset_delta_lsb":      abs(threshold - transistor["offset_trimmed"]) / lsb,
+    }
+    record = {"tone_codes": tone_codes, "dnl": dnl, "inl": inl,
+              "ramp_inputs": ramp_inputs[::RAMP_DECIMATION], "ramp_codes": ramp_codes[::RAMP_DECIMATION]}
+    return figures, record
+
+
+def main():
+    started = time.process_time()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    fclk = float(os.environ["SIGNOFF_FCLK"])
+    tedge = float(os.environ["SIGNOFF_TEDGE"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    try:
+        run_ngspice(folder, "dac", dac_deck(header, netlist))
+        offset_log = run_ngspice(folder, "offset", offset_deck(header, netlist))
+        run_ngspice(folder, "track", track_deck(header, netlist))
+        noise = noise_figure(folder / "noise")
+
+        step, left, capacitance = dac_figures(folder, fclk, tedge)
+        transistor, trim_steps = offset_figures(offset_log)
+        track = track_figures(folder, vdd, records.TONE_VPP, records.TONE_BIN / records.TONE_POINTS * 1e6)
+        blocks = Blocks(vref=vref, step=step, left=left, top_capacitance=capacitance,
+                        temperature_c=temperature, offset_word32=transistor["offset_w32"],
+                        trim_step=trim_steps, noise_rms=noise, track_gain_error=track["gain_error"],
+                        track_harmonics=track["harmonics"])
+        figures, record = model_figures(blocks, transistor, seed)
+    except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    lsb = blocks.lsb()
+    figures.update({
+        "trim_code":              int(transistor["trim_code"]),
+        "offset_pretrim_lsb":     transistor["offset_w32"] / lsb,
+        "offset_trimmed_lsb":     transistor["offset_trimmed"] / lsb,
+        "trim_step_max_mv":       1e3 * float(np.max(trim_steps / 2 ** np.arange(TRIM_BITS))),
+        "noise_mv":               1e3 * noise,
+        "track_harm_mv":          track["harm_mv"],
+        "track_gain_error_pct":   100 * track["gain_error"],
+        "settle_left_max_lsb":    float(max(np.max(np.abs(left[side] * step[side])) for side in SIDES) / lsb),
+        "top_capacitance_pf":     1e12 * float(max(capacitance.values())),
+        "run_cpu_s":              time.process_time() - started + children_cpu_seconds(),
+    })
+    (folder / "model.json").write_text(json.dumps({
+        "figures": figures,
+        "blocks": {"step": {side: step[side].tolist() for side in SIDES},
+                   "left": {side: left[side].tolist() for side in SIDES},
+                   "top_capacitance": capacitance, "offset_word32": transistor["offset_w32"],
+                   "trim_step": trim_steps.tolist(), "noise_rms": noise,
+                   "track_gain_error": track["gain_error"], "track_harmonics": track["harmonics"].tolist(),
+                   "vref": vref, "temperature_c": temperature}}, indent=1))
+    np.savez_compressed(folder / "model_records.npz", **record)
+    for line in (folder / "noise" / "noise.out").read_text().splitlines():
+        if line.startswith("# netlist"):
+            print(line)
+    print(f"# monotonic, missing codes, DNL and INL on the noise-free static transfer, a "
+          f"{records.RAMP_POINTS}-point ramp over +-{records.RAMP_SPAN} V")
+    print(f"# ENOB on {records.TONE_POINTS} conversions of a {records.TONE_VPP} Vpp tone on bin "
+          f"{records.TONE_BIN}, with comparator noise, kT/C and the track's sampled error")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def children_cpu_seconds():
+    """CPU time of the finished ngspice and noise runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,203 @@
+# ==============================================================================
+# test_model.py  Converter model and its bench's measurement code
+# ==============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import load_bench
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "sim"))
+
+import converter  # noqa: E402
+import measure  # noqa: E402
+import records  # noqa: E402
+
+bench = load_bench("model")
+VREF = 0.9
+
+
+# ------------------------------------------------------------------------------
+# Arrays of known weights
+# ------------------------------------------------------------------------------
+def array(parasitic_units=100.0, units=None, left=0.0):
+    """Blocks of an array with exact binary halves; 100 parasitic units give a 0.9 V range."""
+    units = units or {bit: 2 ** bit for bit in range(9)}
+    total = 2 * sum(units.values()) + 2 + parasitic_units
+    step = {side: np.array([[VREF * units[bit] / total] * 2 for bit in range(9)]) for side in "pn"}
+    return converter.Blocks(
+        vref=VREF, step=step, left={side: np.full((9, 2), left) for side in "pn"},
+        top_capacitance={"p": 2.7e-12, "n": 2.7e-12}, temperature_c=85.0, offset_word32=0.0,
+        trim_step=1.2e-3 * 2.0 ** np.arange(6), noise_rms=0.0)
+
+
+def swapped():
+    units = {bit: 2 ** bit for bit in range(9)}
+    units[6], units[7] = units[7], units[6]
+    return array(units=units)
+
+
+# ------------------------------------------------------------------------------
+# Conversion
+# ------------------------------------------------------------------------------
+def test_ideal_array_has_no_missing_code():
+    inputs, codes = records.ramp(array(), 0.0)
+    assert records.missing_codes(codes) == 0
+    assert records.falling_codes(codes) == 0
+    dnl, inl = records.linearity(codes)
+    assert np.max(np.abs(dnl)) < 0.02
+    assert np.max(np.abs(inl)) < 0.02
+
+
+def test_ideal_array_enob_is_ten_bits():
+    codes = records.tone(array(), 0.0, np.random.default_rng(3))
+    enob = measure.enob_bits(measure.sinad_db(codes, records.TONE_BIN))
+    assert enob == pytest.approx(10.0, abs=0.1)
+
+
+def test_swapped_bits_give_large_dnl_and_no_falling_code():
+    inputs, codes = records.ramp(swapped(), 0.0)
+    dnl, _ = records.linearity(codes)
+    assert np.max(np.abs(dnl)) > 30
+    assert records.missing_codes(codes) > 100
+    assert records.falling_codes(codes) == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_input_sign_sets_the_code_half(sign):
+    code = converter.convert(array(), np.array([sign * 0.3]), 0.0)[0]
+    assert (code > 600) if sign > 0 else (code < 424)
+
+
+def test_zero_input_is_the_middle_transition():
+    codes = converter.convert(array(), np.array([-1e-5, 1e-5]), 0.0)
+    assert list(codes) == [511, 512]
+
+
+def test_range_clips_at_the_ends():
+    codes = converter.convert(array(), np.array([-0.95, 0.95]), 0.0)
+    assert list(codes) == [0, 1023]
+
+
+def test_range_units_widen_the_range():
+    # without parasitic the range units leave 1.0 V of range; with 100 units 0.9 V
+    narrow = converter.convert(array(100.0), np.array([0.85]), 0.0)[0]
+    wide = converter.convert(array(0.0), np.array([0.85]), 0.0)[0]
+    assert narrow == pytest.approx(511.5 + 0.85 / 0.9 * 512, abs=1)
+    assert wide < narrow - 40
+
+
+def test_threshold_shifts_the_transfer():
+    lsb = 2 * VREF / 1024
+    codes = converter.convert(array(), np.array([0.5 * lsb]), 2 * lsb)
+    assert codes[0] in (509, 510)
+
+
+def test_unsettled_steps_move_codes():
+    inputs = np.linspace(-0.8, 0.8, 4001)
+    settled = converter.convert(array(), inputs, 0.0)
+    late = converter.convert(array(left=0.05), inputs, 0.0)
+    assert np.count_nonzero(settled != late) > 100
+
+
+def test_noise_only_with_a_generator():
+    inputs = np.full(2000, 0.1 * 2 * VREF / 1024)
+    quiet = converter.convert(array(), inputs, 0.0)
+    blocks = array()
+    blocks.noise_rms = 1e-3
+    noisy = converter.convert(blocks, inputs, 0.0, rng=np.random.default_rng(1))
+    assert np.ptp(quiet) == 0
+    assert np.ptp(noisy) >= 2
+
+
+def test_track_harmonic_appears_at_its_order():
+    blocks = array()
+    blocks.track_harmonics = np.array([[0.0, 0.0], [0.0, 2e-3], [0.0, 0.0], [0.0, 0.0]])
+    codes = records.tone(blocks, 0.0, np.random.default_rng(5))
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean()))
+    third = (3 * records.TONE_BIN) % records.TONE_POINTS
+    third = min(third, records.TONE_POINTS - third)
+    expected = 2e-3 / (2 * VREF / 1024) * records.TONE_POINTS / 2
+    assert spectrum[third] == pytest.approx(expected, rel=0.2)
+
+
+# ------------------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("offset_word32, expected", [(-10e-3, 40), (5e-3, 27)])
+def test_search_finds_the_last_word_below_zero(offset_word32, expected):
+    blocks = array()
+    blocks.offset_word32 = offset_word32
+    blocks.trim_step = 1.2e-3 * 2.0 ** np.arange(6)
+    code = converter.calibrate(blocks, np.random.default_rng(0), noisy=False)
+    assert code == expected
+    assert blocks.offset(code) < 0 <= blocks.offset(code + 1)
+
+
+def test_offset_of_a_word_adds_its_bits():
+    blocks = array()
+    blocks.offset_word32 = 1e-3
+    blocks.trim_step = np.array([1, 2, 4, 8, 16, 32]) * 1e-3
+    assert blocks.offset(32) == pytest.approx(1e-3)
+    assert blocks.offset(33) == pytest.approx(2e-3)
+    assert blocks.offset(0) == pytest.approx(-31e-3)
+    assert blocks.offset(63) == pytest.approx(32e-3)
+
+
+def test_majority_outvotes_one_noisy_comparison():
+    blocks = array()
+    blocks.offset_word32 = -0.2e-3
+    blocks.noise_rms = 0.1e-3
+    codes = {converter.calibrate(blocks, np.random.default_rng(seed)) for seed in range(20)}
+    assert codes <= {31, 32, 33}
+
+
+# ------------------------------------------------------------------------------
+# Bench measurement code
+# ------------------------------------------------------------------------------
+def offset_log(values):
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
+
+
+def test_offset_log_gives_each_trim_step():
+    values = {"offset_w32": 2e-3, "offset_w33": 3.1e-3, "offset_w34": 4.4e-3, "offset_w36": 6.8e-3,
+              "offset_w40": 11.6e-3, "offset_w48": 21.2e-3, "offset_w0": -36e-3, "trim_code": 26,
+              "offset_trimmed": -0.3e-3, "undecided": 0, "runs": 82}
+    found, steps = bench.offset_figures(offset_log(values))
+    assert steps == pytest.approx([1.1e-3, 2.4e-3, 4.8e-3, 9.6e-3, 19.2e-3, 38e-3])
+    assert found["offset_trimmed"] == pytest.approx(-0.3e-3)
+
+
+def test_offset_log_missing_a_word_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.offset_figures(offset_log({"offset_w32": 2e-3, "trim_code": 26}))
+
+
+def test_every_half_has_its_own_slot():
+    slots = [bench.slot_of(side, bit, half) for side in "pn" for bit in range(9) for half in "hl"]
+    assert sorted(slots) == list(range(36))
+
+
+def test_range_halves_get_both_gates():
+    lines = bench.driver_sources()
+    for net in ("dph6", "uph6", "dnh2", "unh2", "dpl6"):
+        assert any(line.startswith(f"v{net} ") for line in lines)
+    assert not any(line.startswith("vuph7 ") for line in lines)
+
+
+def test_missing_dac_raw_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.dac_figures(tmp_path, 14e6, 1e-9)
+
+
+def test_circuit_lines_stop_at_the_measures(tmp_path):
+    deck = tmp_path / "tran.spi"
+    deck.write_text("title\nv1 a 0 1\n.include tran.meas\n.end\n")
+    assert bench.circuit_lines(deck) == ["v1 a 0 1"]
+    deck.write_text("title\nv1 a 0 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.circuit_lines(deck)
