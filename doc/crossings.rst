@@ -12,7 +12,8 @@ sim/crossings.toml, which includes signoff/pamsac.toml and adds sf and fs at 1.6
 2 Results
 =========
 
-The figures are listed below with the command that made each, run on the design of commit fe4c6ec. The track bench runs on the schematic of the
+The figures are listed below with the command that made each, run on the design of commit fe4c6ec, which
+design/ and rtl/ keep unchanged up to commit 709edbb, whose benches made the last two rows. The track bench runs on the schematic of the
 switches and array; the converter bench on the extracted comparator and the schematic of the other blocks.
 
 .. list-table::
@@ -35,8 +36,26 @@ switches and array; the converter bench on the extracted comparator and the sche
    * - Comparator resolution at ss, 1.62 V, -40 C for the worst calibrated sample
      - a row of CI: trimmed_resolve in signoff/pamsac.toml, on all 20 mismatch samples of the cal bench
      - 9.70 ns for the slowest of 20 samples (8.48 ns for the fastest), no wrong or unresolved decision
-     - met against 12 ns in the CI run of commit fe4c6ec
+     - met against 12 ns in the CI runs of commits fe4c6ec and 709edbb
+
+   * - Sampled error at slow and cold, outside the track bench's ENOB condition
+     - ``signoff sim signoff/pamsac.toml track --corner ss --at temp=-40 --out build/signoff/lead_track_cold``
+     - harmonics 1.76 mV, gain error -0.07 %, top plates 0.26 V inside the rails
+     - four times the figure at 85 C; the model's ENOB there is about 8.2 bits (section 3)
+   * - Controller gate netlist alone, extracted kit cells, no analog block
+     - ``signoff sim sim/crossings.toml gates --corner tt --out build/signoff/lead_gates``
+     - calibration done 2.34 us after reset release, trim word 38 and first code 204 for the deck's fixed
+       comparator pattern, first DONE 0.93 us after CAL_DONE, supply current 25.1 uA
+     - runs; the figures depend on the deck's comparator pattern and gate nothing
 
 The resolution case is kept as a project row rather than a one-off run. The cal bench times two held
 samples 0.9 mV either side of each sample's own calibrated offset on the extracted comparator, so the worst
 calibrated sample is the worst of the row.
+
+3 Temperature and the sampled error
+===================================
+
+The model bench runs at ss, 1.62 V, -40 C for the model_agreement row, and its short track run there reads
+1.59 to 1.68 mV of harmonics, close to the track bench's 1.76 mV at the same corner. The ENOB row of the
+specification is taken at 85 C. The stretch row enob_cold prints the model's ENOB at -40 C in CI, and
+the design failure note on the sample switch (section 6) keeps the finding.

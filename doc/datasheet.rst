@@ -26,6 +26,28 @@ deciding each bit by a majority of five comparisons. The word switches MOS capac
 output or the other, so the faster side is slowed until both outputs fall together. The controller is a
 synchronous SystemVerilog design mapped onto sky130_fd_sc_hd cells.
 
+The blocks and their connections are shown below.
+
+::
+
+            1k                                                       VREF (0.9 V, 50 ohm)
+   INP ---/\/\--- SWP --+-- top plate P ----+--------------------------+----------+
+                        |   CDACP 512 Cu    |  DRVP (inverters) <------|          |
+                      CALP <- VREF          |                          |          |
+                        |                   v                          |          |
+                        |             +-----------+   +---------+   +--+------+   |
+                        |             |  PREAMP   |-->|STRONGARM|-->|SR latch |   |
+                        |             | + TRIM x6 |   |  LATCH  |   +----+----+   |
+                        |             +-----------+   +---------+        |        |
+                      CALN <- VREF          ^                            v        |
+                        |                   |                    +--------------+ |
+   INN ---/\/\--- SWN --+-- top plate N ----+----------------    |  SAR_CTRL    |-+
+            1k              CDACN 512 Cu    DRVN (inverters) <---| (hd cells)   |
+                                                                 +--------------+
+   INP, INN ---> range gates ---> bottom plates of bits 6, 5, 2 (VREF halves) while tracking
+   CLK (14 MHz, 50 ohm) ---> clock buffer ---> SAR_CTRL, comparator clock buffer
+   RST_N, DATA[9:0], DONE, CAL_DONE, TRIM[5:0] <---> SAR_CTRL
+
 2 Ports
 =======
 
@@ -71,8 +93,8 @@ setup and hold to CLK at both converters. Each converter fixes its sampling phas
 its own reset synchroniser releases, so a release near a CLK edge could otherwise start the two converters
 one clock (71 ns) apart and keep them so until the next reset.
 
-3 Operation
-===========
+3 Timing
+========
 
 3.1 Conversion
 --------------
@@ -110,237 +132,624 @@ all. CAL_DONE rises at the 33rd rising edge after the release of RST_N, and the 
 the same edge. A higher trim word loads the preamplifier output on the inp side and so moves the decision
 toward a low code bit.
 
-4 Characteristics
-=================
+4 Operating conditions
+======================
 
-The characteristics below come from the sign-off run of CI on a clean clone of commit fe4c6ec (2026-12-25).
-The comparator is simulated from the netlist extracted from its layout. The switches, arrays, drivers and
-range timing are schematics with estimated wire loads (60 fF on each top plate, 2 fF a net plus 1 fF a
-fanout elsewhere), and the kit cells of the controller are simulated from their extracted layouts. The
-whole-converter figures run every analog block as transistors and the controller as 298 kit cells.
+Every figure of this datasheet is taken at the conditions below, which are the corner parameters that
+every bench reads.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 18 18 14
+   :widths: 30 40 30
 
    * - Parameter
-     - Condition
      - Value
-     - Specification
-     - Source
-   * - DC error after gain fit, ten inputs within +-90% FS
-     - tt
-     - 0.68 LSB
-     - at most 2 LSB
-     - transistors
-   * - DC error after gain fit, ten inputs within +-90% FS
-     - tt, ss, ff
-     - 0.68, 0.50, 0.60 LSB
-     - at most 4 LSB
-     - transistors
-   * - Full scale, VREF over the fitted gain
-     - tt, ss, ff
-     - 0.929, 0.948, 0.907 V
-     - project row at least 0.90 V
-     - transistors
-   * - Calibration time from reset release
-     - tt
-     - 2.32 us
-     - at most 10 us
-     - transistors
-   * - Offset after the controller's calibration, +-10 mV on one input device
-     - tt, ss, ff
-     - 0.27, 0.10, -0.48 LSB
-     - project row within 1.5 LSB
-     - transistors
-   * - Supply current, logic included, 1 MS/s
-     - tt, 1.8 V
-     - 35.6 uA
-     - at most 150 uA
-     - transistors
-   * - Reference current, 1 MS/s
-     - tt, 1.8 V
-     - 3.18 uA
-     - reported
-     - transistors
-   * - Comparator resolution of 0.9 mV beyond its threshold, DAC and trim loads
-     - ss, 1.62 V, -40 C
-     - 9.77 ns
-     - at most 12 ns
-     - extracted comparator
-   * - The same, at each calibrated mismatch sample
-     - ss, 1.62 V, -40 C
-     - 9.70 ns worst of 20
-     - project row at most 12 ns
-     - extracted comparator
-   * - Comparator input noise, estimate from .noise over the integration window
-     - tt, ss, ff
-     - 0.31, 0.24, 0.41 mV rms
-     - at most 0.6 mV
-     - extracted comparator, estimate
-   * - Sampled-error harmonics, full-scale 497.8 kHz tone, input-referred
-     - ss, 1.62 V, 85 C
-     - 0.42 mV rms
-     - project row at most 0.2 mV, missed
-     - schematic switches
-   * - Sampled gain error against the static gain, same tone
-     - ss, 1.62 V, 85 C
-     - -0.02 %
-     - project row within 2 %
-     - schematic switches
-   * - Trim range (smaller side) and largest step
-     - ss, -40 C and 85 C
-     - 20.4 mV, 1.17 mV
-     - at least 20 mV, at most 1.32 mV
-     - extracted comparator
+     - Corners
+   * - Supply VDD
+     - 1.62 V (ss), 1.8 V (tt), 1.98 V (ff); 1.5 V for the stretch row
+     - ss, tt, ff
+   * - Temperature
+     - -40 C (ss), 27 C (tt), 85 C (ff); both -40 and 85 C where a row names them
+     - ss, tt, ff
+   * - Process, resistors and capacitors
+     - slow with both high, typical, fast with both low
+     - ss, tt, ff
+   * - Reference VREF
+     - 0.9 V through 50 ohm
+     - every corner
+   * - Input
+     - 1.8 Vpp differential full scale, common mode 0.9 V, 1 kohm a side
+     - every corner
+   * - Clock
+     - 14 MHz, 1 ns edges, 50 ohm source, 14 cycles a conversion (1 MS/s)
+     - every corner
+   * - Output load
+     - 20 fF on each digital output
+     - every corner
+   * - Mismatch
+     - 20 fixed-seed samples at each condition of a sampled row
+     - ss
 
-ENOB, monotonicity and the agreement of the model with the transistors are not measured, because the model
-is not built yet. ngspice has no periodic noise analysis and its devices are silent in transient, so the
-noise figure is an estimate from .noise. It holds the preamplifier outputs at their mid-window level with
-the latch enabled, and leaves out the latch's own noise while it regenerates.
+5 Characteristics
+=================
+
+The table below is sign-off's own results table (spec/table.md) of the CI run of commit 709edbb
+(2026-12-25), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
+the netlist behind each row added. Sign-off calls every converter row "on the schematic" because the
+switches, arrays, drivers and range timing are schematics with estimated wire loads (60 fF on each top
+plate, 2 fF a net plus 1 fF a fanout elsewhere). The comparator is simulated from the netlist extracted
+from its layout in every row that holds it, and the controller's kit cells from their own extracted
+layouts. Rows marked model come from the Python model with its block figures taken on those netlists
+(section 6). The worst value is the one nearest its limit or furthest beyond it, and its place names the
+corner, temperature and mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+     - Source
+   * - offset_calibrated: Comparator offset after start-up calibration, transistors
+     - at least -1.5, at most 1.5
+     - -0.52 LSB
+     - ss temp=85 sample 15
+     - met on the schematic
+     - transistors, extracted comparator
+   * - offset_pretrim: Comparator offset before trim, reported beside the calibrated offset
+     - no limit
+     - 2.6533 LSB
+     - ss temp=-40 sample 1
+     - measured on the schematic (stretch)
+     - transistors, extracted comparator
+   * - trim_in_range: Final trim word, inside its range (not at either end)
+     - at least 1, at most 62
+     - 43
+     - ss temp=-40 sample 7
+     - met on the schematic
+     - transistors, extracted comparator
+   * - offset_calibrated_1v5: Calibrated offset at 1.5 V, slow, transistors
+     - at least -1.5, at most 1.5
+     - none
+     - -
+     - not measured (stretch)
+     - transistors, extracted comparator
+   * - calibration_time: Calibration time from reset release, transistors
+     - at most 10
+     - 2.3232 us
+     - tt
+     - met on the schematic
+     - transistors, extracted comparator
+   * - dc_error_typical: Ten DC inputs within +-90% FS, error after best-fit gain, typical, transistors
+     - at most 2
+     - 0.68039 LSB
+     - tt
+     - met on the schematic
+     - transistors, extracted comparator
+   * - dc_error: Ten DC inputs within +-90% FS, error after best-fit gain, transistors
+     - at most 4
+     - 0.68039 LSB
+     - tt
+     - met on the schematic
+     - transistors, extracted comparator
+   * - no_early_code: Done strobes or code changes before calibration is done, transistors
+     - at most 0
+     - 0
+     - tt
+     - met on the schematic
+     - transistors, extracted comparator
+   * - supply_current: Supply current at 1 MS/s, logic included, transistors
+     - at most 150
+     - 35.645 uA
+     - tt
+     - met on the schematic
+     - transistors, extracted comparator
+   * - reference_current: Reference current at 1 MS/s, reported beside the supply current
+     - no limit
+     - 3.1771 uA
+     - tt
+     - measured on the schematic (stretch)
+     - transistors, extracted comparator
+   * - comparator_resolve: Comparator resolves 0.9 mV, loaded by DAC and trim array, extracted
+     - at most 12
+     - 9.7717 ns
+     - ss
+     - met on the schematic
+     - extracted comparator
+   * - comparator_noise: Comparator input noise, rms, estimated from .noise, extracted
+     - at most 0.6
+     - 0.40895 mV
+     - ff
+     - met on the schematic
+     - extracted comparator, estimate
+   * - enob: ENOB, full-scale near-Nyquist tone, worst mismatch sample, model
+     - at least 9
+     - 9.3135 bit
+     - ss temp=85 sample 8
+     - met on the schematic
+     - model
+   * - enob_stretch: ENOB stretch goal, model
+     - at least 9.3
+     - 9.3135 bit
+     - ss temp=85 sample 8
+     - met on the schematic (stretch)
+     - model
+   * - monotonic: Code decreases over a slow full-scale ramp, worst mismatch sample, model
+     - at most 0
+     - 0
+     - ss temp=85 sample 1
+     - met on the schematic
+     - model
+   * - model_agreement: Model against transistors, calibrated offset
+     - at most 1
+     - 0.7861 LSB
+     - ss temp=85 sample 16
+     - met on the schematic
+     - model
+   * - logic_bench: Self-checking controller bench, failures
+     - at most 0
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - logic_reset: Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - tt
+     - met
+     - RTL in Icarus
+   * - setup_slack: Worst setup slack, slow and fast corners, 5% derate
+     - at least 0
+     - 6.5736 ns
+     - tt
+     - met
+     - OpenROAD flow
+   * - hold_slack: Worst hold slack, slow and fast corners, 5% derate
+     - at least 0
+     - 0.1034 ns
+     - tt
+     - met
+     - OpenROAD flow
+   * - route_violations: Routing and DRC violations after the stock flow
+     - at most 0
+     - 0
+     - tt
+     - met
+     - OpenROAD flow
+   * - track_harmonics: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, schematic
+     - at most 0.2
+     - 0.41759 mV
+     - ss temp=85
+     - missed on the schematic
+     - schematic
+   * - track_gain: Sampled gain error against the static gain, full-scale 497.8 kHz tone, schematic
+     - at least -2, at most 2
+     - -0.024632 %
+     - ss temp=85
+     - met on the schematic
+     - schematic
+   * - track_top_excursion: Largest swing of a top plate beyond either rail, full-scale tone with the range units' return, schematic
+     - at most 0.3
+     - -0.25643 V
+     - ss temp=85
+     - met on the schematic
+     - schematic
+   * - dac_settling: Bit-8 half settled within 25 ns, schematic
+     - at most 0.1
+     - 0.00028444 LSB
+     - ss
+     - met on the schematic
+     - schematic
+   * - adc_range: Full scale VREF over the fitted gain, transistors
+     - at least 0.9
+     - 0.90683 V
+     - ff
+     - met on the schematic
+     - transistors, extracted comparator
+   * - adc_top_excursion: Largest swing of a top plate beyond either rail, inputs to +-90% FS, transistors
+     - at most 0.3
+     - -0.30932 V
+     - ss
+     - met on the schematic
+     - transistors, extracted comparator
+   * - adc_trim_in_range: Trim word found by the controller's own calibration, transistors
+     - at least 1, at most 62
+     - 47
+     - ss
+     - met on the schematic
+     - transistors, extracted comparator
+   * - adc_offset_trimmed: Converter offset after its own calibration, +-10 mV shifted on one input device, transistors
+     - at least -1.5, at most 1.5
+     - -0.48418 LSB
+     - ff
+     - met on the schematic
+     - transistors, extracted comparator
+   * - trim_range: Trim range, the smaller side of the 64-word sweep, extracted comparator
+     - at least 20
+     - 20.4 mV
+     - ss temp=-40
+     - met on the schematic
+     - extracted comparator
+   * - trim_step: Largest trim step, extracted comparator
+     - at most 1.32
+     - 1.1719 mV
+     - ss temp=85
+     - met on the schematic
+     - extracted comparator
+   * - trim_monotonic: Smallest trim step, every step positive, extracted comparator
+     - at least 0.05
+     - 0.35938 mV
+     - ss
+     - met on the schematic
+     - extracted comparator
+   * - comparator_decisions: Wrong decisions of 92 in the SAR order on floating plates, extracted comparator
+     - at most 0
+     - 0
+     - tt
+     - met on the schematic
+     - extracted comparator
+   * - comparator_undecided: Decisions of 92 not resolved within 15 ns, extracted comparator
+     - at most 0
+     - 0
+     - tt
+     - met on the schematic
+     - extracted comparator
+   * - trimmed_resolve: Resolution of 0.9 mV either side of each sample's calibrated offset, extracted comparator
+     - at most 12
+     - 9.6981 ns
+     - ss temp=-40 sample 8
+     - met on the schematic
+     - transistors, extracted comparator
+   * - trimmed_resolve_wrong: Wrong or unresolved decisions at 0.9 mV either side of the calibrated offset, extracted comparator
+     - at most 0
+     - 0
+     - ss temp=-40 sample 1
+     - met on the schematic
+     - transistors, extracted comparator
+   * - cal_offset_typical: Comparator offset after the trim search, nominal die, extracted comparator
+     - at least -1.5, at most 1.5
+     - -0.57333 LSB
+     - tt
+     - met on the schematic
+     - transistors, extracted comparator
+   * - enob_cold: ENOB, full-scale near-Nyquist tone, slow, 1.62 V, -40 C, outside the specification's condition, model
+     - at least 9
+     - 8.0887 bit
+     - ss temp=-40 sample 8
+     - missed on the schematic (stretch)
+     - model
+   * - model_dnl: Largest DNL of the model's noise-free ramp, DAC weights from the typed array and its drivers, model
+     - at most 1
+     - 0.01401 LSB
+     - tt
+     - met on the schematic
+     - model
+
+The track_harmonics row, a project budget of 0.2 mV inside the ENOB budget, is missed at 0.42 mV after four
+recorded sizings of the sample switch and stays in signoff/pending. The model carries the measured sampled
+error into the ENOB row, which is met. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise figure is an estimate from .noise. It holds the preamplifier outputs at their
+mid-window level with the latch enabled, and leaves out the latch's own noise while it regenerates.
 
 The DC error of the whole converter at the three corners is plotted below (doc/dc_error.png, drawn by
 doc/figures.py from the same run).
 
 .. image:: dc_error.png
 
+6 Converter model
+=================
 
-5 Yield of the mismatch runs
+The model (model/converter.py) converts with the figures that its bench measures on transistors at the same
+corner and mismatch sample, so that ENOB, linearity and calibration can be taken over records far longer
+than a whole-converter transient. One run of the model bench (sim/model/tran.py) makes four block runs
+through the same header and netlists as every other bench, with the comparator extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - Block run
+     - Circuit
+     - Figures taken
+   * - DAC steps (tran.spi)
+     - both arrays as typed by design/cap_dac.py with their drivers, switches off, comparator inputs as
+       load; each half of each side swings by VREF in its own slot, then a known charge enters each plate
+     - settled top-plate step of every half, its unsettled share 33.7 ns after the edge, top-plate
+       capacitance
+   * - Offset and trim (offset.meas on the cal bench's circuit)
+     - switches, arrays, drivers and comparator; threshold searches through the sample switches
+     - threshold at words 32, 33, 34, 36, 40, 48 and 0 (so each trim bit's step about word 32), and the
+       transistors' own six-bit search with one comparison a step and its calibrated offset
+   * - Track (the track bench's circuit)
+     - sample and range switches, timing, arrays and comparator load on the 1.80 Vpp 497.8 kHz tone, sampled
+       every 2/11 of its period after two full-scale steps
+     - static gain, gain error of the tone and its harmonics 2 to 5, referred to the input
+   * - Noise (the noise bench)
+     - .noise of the extracted comparator at its integration operating point
+     - input noise, an estimate
+
+Each side samples its input on its whole top plate. The range halves then return from the input to VREF,
+which adds (VREF - Vin) times their share of the plate to it, and each decision lowers one VREF half on the
+side found higher and raises one ground half on the other, by the measured steps. A comparison says the
+plus side is higher when the plate difference, less the unsettled part of the last step and plus a
+Gaussian draw of the comparator noise, exceeds the comparator's threshold at the trim word. kT/C noise of
+each plate's measured capacitance is added at the sampling instant, and the track's gain error and
+harmonics at the tone's phase are added to the input. Calibration runs the controller's search on the
+model, a bit kept on three of five noisy votes with the plates at VREF, and the threshold at any trim word
+is the threshold at word 32 plus the steps of the bits that differ from it.
+
+The bench prints the ENOB of 4,096 conversions of the full-scale tone on bin 2039 (SINAD of the codes with
+no window and no normalisation to full scale), the code decreases, missing codes, largest DNL and INL of
+the noise-free static transfer on a 2^20-point ramp over +-1.05 V, and the distance between the model's
+calibrated threshold and the transistors' (offset_delta_lsb). A successive-approximation code cannot fall
+for a rising input while its comparisons are noiseless, whatever its weights, so the monotonic row is read
+on that noise-free transfer; a weight slip shows in DNL and ENOB instead, which the fault dac_bits_swapped
+(bits 6 and 7 exchanged where the array is typed) tests through the model_dnl row.
+
+6.1 Results
+-----------
+
+The model rows of the CI run of commit 709edbb are summarised below. Each condition runs 20 fixed-seed
+mismatch samples, and each sample takes its block figures from its own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ss, 1.62 V, 85 C
+     - ss, 1.62 V, -40 C
+     - tt, no mismatch
+   * - ENOB, 1.80 Vpp tone on bin 2039 of 4096
+     - 9.31 to 9.42 bit
+     - 8.09 to 8.27 bit
+     - 9.51 bit
+   * - Code decreases on the noise-free ramp
+     - 0
+     - 0
+     - 0
+   * - Model against transistors, calibrated offset
+     - 0 to 0.79 LSB
+     - 0 to 0.56 LSB
+     - 0 LSB
+   * - Largest DNL, noise-free ramp
+     - 0.12 LSB (no missing code)
+     - 0.12 LSB (no missing code)
+     - 0.014 LSB
+   * - Largest INL, noise-free ramp
+     - 0.12 LSB
+     - 0.11 LSB
+     - 0.012 LSB
+   * - Full scale of the model's transfer
+     - 0.961 V
+     - 0.961 V
+     - 0.952 V
+   * - Comparator noise, estimate (noise run)
+     - 0.34 to 0.35 mV
+     - 0.23 to 0.24 mV
+     - 0.31 mV
+   * - Sampled-error harmonics (short track run)
+     - 0.40 to 0.44 mV
+     - 1.56 to 1.76 mV
+     - 0.33 mV
+
+The specification's ENOB row (9.0 bit) and its stretch (9.3 bit) are met at 85 C. At -40 C the sample
+switches' sampled error grows to about 1.7 mV rms (design failure note on the sample switch, section 6), and the
+model's ENOB falls to about 8.2 bits. That condition is outside the specification's ENOB row and is printed
+by the stretch row enob_cold. The two offsets differ where the model's five noisy votes end one trim word
+away from the transistors' noiseless search, by about one trim step. Each model run took 110 to 244
+CPU-seconds (its run_cpu_s figure), above the 90 s aimed at. The largest share is the threshold searches
+of the offset run: timed alone on one sample at tt, -40 C, it took 67 CPU-seconds and the DAC run 18.
+
+The transfer with its DNL and INL, and the spectrum, of the sample with the lowest ENOB at 85 C are plotted
+below (doc/model_linearity.png and doc/model_spectrum.png, drawn by doc/figures.py from the same run).
+
+.. image:: model_linearity.png
+
+.. image:: model_spectrum.png
+
+6.2 Long records
+----------------
+
+Records too long for CI are taken outside it by ``make model-long``, which runs the model bench at tt, ss and
+ff and at ss, 1.62 V, 85 C without mismatch, then model/long.py on each run's block figures: a noisy ramp
+of 2^16 conversions over +-1.05 V (64 a code, with comparator noise and kT/C, read from its code histogram)
+and a spectrum of 2^16 conversions of the 1.80 Vpp tone on bin 32603 (497.5 kHz). The results of that
+command on commit 709edbb's benches are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt, 1.8 V, 27 C
+     - ss, 1.62 V, -40 C
+     - ss, 1.62 V, 85 C
+     - ff, 1.98 V, 85 C
+   * - ENOB, 2^16-point spectrum
+     - 9.50 bit
+     - 8.20 bit
+     - 9.36 bit
+     - 9.54 bit
+   * - Largest DNL, noisy ramp histogram
+     - 0.17 LSB
+     - 0.18 LSB
+     - 0.20 LSB
+     - 0.25 LSB
+   * - Largest INL, noisy ramp histogram
+     - 0.15 LSB
+     - 0.14 LSB
+     - 0.17 LSB
+     - 0.23 LSB
+   * - Missing codes
+     - 0
+     - 0
+     - 0
+     - 0
+
+The histogram's DNL holds the spread of 64 noisy conversions a code, which the noise-free transfer of CI
+(0.014 to 0.016 LSB without mismatch at the same runs) does not.
+
+7 Yield of the mismatch runs
 ============================
 
-Every sampled row runs fixed-seed mismatch samples, 20 at each of its conditions. The cal bench runs the
+Every sampled row runs 20 fixed-seed mismatch samples at each of its conditions. The cal bench runs the
 six-bit search of the trim word, one comparison a step, and measures the offset through the sample switches
-before and after the trim, on transistors with the extracted comparator. It then times the comparator and
-checks its decisions at 0.9 mV either side of each sample's calibrated offset. Each row's sentence and table
-below is the output of ``build/venv/bin/python doc/tables.py VALUES`` on the values.csv of the CI run of
-commit fe4c6ec. Samples met counts the samples inside the row's limit, and the worst value is the sample
-nearest to the limit or furthest beyond it.
-
-The row offset_calibrated, "Comparator offset after start-up calibration, transistors", is held within -1.5 to
-1.5 LSB. Its samples in this run are given below.
+before and after the trim on transistors with the extracted comparator. It then times the comparator and
+checks its decisions at 0.9 mV either side of each sample's calibrated offset. The model bench converts
+with each sample's own block figures. The table below is the output of ``build/venv/bin/python
+doc/tables.py VALUES`` on the values.csv of the CI run of commit 709edbb. Samples met counts the samples
+inside the row's limit, and the worst value is the sample nearest the limit or furthest beyond it.
 
 .. list-table::
    :header-rows: 1
 
-   * - Condition
+   * - Row
+     - Condition
      - Samples met
      - Worst
      - Offset before trim (LSB)
      - Offset after trim (LSB)
-   * - ss, 1.62 V, -40 C
+   * - offset_calibrated
+     - ss, 1.62 V, -40 C
      - 20 of 20
      - -0.39 LSB
      - -4.73 to +3.32
      - -0.39 to +0.12
-   * - ss, 1.62 V, 85 C
+   * - offset_calibrated
+     - ss, 1.62 V, 85 C
      - 20 of 20
      - -0.52 LSB
      - -4.92 to +3.24
      - -0.52 to +0.09
-
-The row offset_pretrim, "Comparator offset before trim, reported beside the calibrated offset", is reported
-with no limit. Its samples in this run are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Samples
-     - Range
-   * - ss, 1.62 V, -40 C
-     - 20
+   * - offset_pretrim (reported)
+     - ss, 1.62 V, -40 C
+     - 20 run
      - -4.73 to +3.32 LSB
-   * - ss, 1.62 V, 85 C
-     - 20
+     - 
+     - 
+   * - offset_pretrim (reported)
+     - ss, 1.62 V, 85 C
+     - 20 run
      - -4.92 to +3.24 LSB
-
-The row trim_in_range, "Final trim word, inside its range (not at either end)", is held within 1 to 62. Its
-samples in this run are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Samples met
-     - Worst
-     - Offset before trim (LSB)
-     - Offset after trim (LSB)
-   * - ss, 1.62 V, -40 C
+     - 
+     - 
+   * - trim_in_range
+     - ss, 1.62 V, -40 C
      - 20 of 20
      - 43
      - -4.73 to +3.32
      - -0.39 to +0.12
-   * - ss, 1.62 V, 85 C
+   * - trim_in_range
+     - ss, 1.62 V, 85 C
      - 20 of 20
      - 40
      - -4.92 to +3.24
      - -0.52 to +0.09
-
-The row offset_calibrated_1v5, "Calibrated offset at 1.5 V, slow, transistors", is held within -1.5 to 1.5
-LSB. It is not in this run. Sign-off says ``not measured: 1 of 40 runs gave no value: at ss temp=-40 vdd=1.5
-sample 2, ngspice: exit code 1; see build/signoff/pamsac/spec/cal/ss_temp_-40_vdd_1.5_sample_2/run.log``.
-
-The row trimmed_resolve, "Resolution of 0.9 mV either side of each sample's calibrated offset, extracted
-comparator", is held to at most 12 ns. Its samples in this run are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Samples met
-     - Worst
-   * - ss, 1.62 V, -40 C
+   * - trimmed_resolve
+     - ss, 1.62 V, -40 C
      - 20 of 20
      - 9.70 ns
-
-The row trimmed_resolve_wrong, "Wrong or unresolved decisions at 0.9 mV either side of the calibrated offset,
-extracted comparator", is held to at most 0. Its samples in this run are given below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Condition
-     - Samples met
-     - Worst
-   * - ss, 1.62 V, -40 C
+     - 
+     - 
+   * - trimmed_resolve_wrong
+     - ss, 1.62 V, -40 C
      - 20 of 20
      - 0
-   * - ss, 1.62 V, 85 C
+     - 
+     - 
+   * - trimmed_resolve_wrong
+     - ss, 1.62 V, 85 C
      - 20 of 20
      - 0
+     - 
+     - 
+   * - enob
+     - ss, 1.62 V, 85 C
+     - 20 of 20
+     - 9.31 bit
+     - 
+     - 
+   * - enob_stretch (stretch)
+     - ss, 1.62 V, 85 C
+     - 20 of 20
+     - 9.31 bit
+     - 
+     - 
+   * - enob_cold (stretch)
+     - ss, 1.62 V, -40 C
+     - 0 of 20
+     - 8.09 bit
+     - 
+     - 
+   * - monotonic
+     - ss, 1.62 V, 85 C
+     - 20 of 20
+     - 0
+     - 
+     - 
+   * - model_agreement
+     - ss, 1.62 V, -40 C
+     - 20 of 20
+     - 0.56 LSB
+     - 
+     - 
+   * - model_agreement
+     - ss, 1.62 V, 85 C
+     - 20 of 20
+     - 0.79 LSB
+     - 
+     - 
 
-The row enob, "ENOB, full-scale near-Nyquist tone, worst mismatch sample, model", is held to at least 9 bit.
-It is not in this run. Sign-off says ``there is no [[bench]] named model yet``.
+offset_calibrated_1v5 gave no value in this run (sign-off: ``not measured: 1 of 40 runs gave no value: at ss
+temp=-40 vdd=1.5 sample 2, ngspice: exit code 1; see
+build/signoff/pamsac/spec/cal/ss_temp_-40_vdd_1.5_sample_2/run.log``).
 
-The row enob_stretch, "ENOB stretch goal, model", is held to at least 9.3 bit. It is not in this run. Sign-off
-says ``not measured: there is no [[bench]] named model yet``.
-
-The row monotonic, "Code decreases over a slow full-scale ramp, worst mismatch sample, model", is held to at
-most 0. It is not in this run. Sign-off says ``there is no [[bench]] named model yet``.
-
-The row model_agreement, "Model against transistors, calibrated offset", is held to at most 1 LSB. It is not
-in this run. Sign-off says ``there is no [[bench]] named model yet``.
-
-At 1.5 V, 39 of the 40 runs completed. The run of sample 2 at -40 C left four search comparisons unresolved
-and stopped, so sign-off records no value for that stretch row. The model rows wait for the model bench. The
-search ends on the word below the offset, so the residual is one-sided. The offsets of both temperatures
-before and after the trim are plotted below (doc/offset_trim.png, drawn by doc/figures.py from the same run),
-with the specification's +-1.5 LSB dashed.
+The search ends on the word below the offset, so the residual is one-sided. The offsets of both temperatures
+before and after the trim are plotted below (doc/offset_trim.png, drawn by doc/figures.py from the same
+run), with the specification's +-1.5 LSB dashed.
 
 .. image:: offset_trim.png
 
+8 Stretch rows
+==============
 
-6 Area
+The rows below are printed by sign-off and gate nothing. Their figures in the same run are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Row
+     - Goal
+     - Outcome
+   * - enob_stretch
+     - at least 9.3 bit at ss, 1.62 V, 85 C
+     - met, 9.31 bit in the worst of 20 samples (model)
+   * - offset_calibrated_1v5
+     - within 1.5 LSB at ss, 1.5 V, -40 and 85 C
+     - not measured: one of 40 runs (sample 2 at -40 C) left four search comparisons unresolved and
+       stopped, so sign-off records no value; the other 39 completed
+   * - enob_cold
+     - at least 9.0 bit at ss, 1.62 V, -40 C
+     - missed, 8.09 to 8.27 bit in 20 samples (model), set by the sampled error of the switches when cold
+   * - offset_pretrim, reference_current
+     - reported
+     - -4.92 to +3.32 LSB (transistors, extracted comparator); 3.18 uA at tt (transistors)
+
+9 Area
 ======
 
 The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit
-fe4c6ec is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
+709edbb is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
 placed in common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit
 on one preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn
 yet.
 
 The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
-the CI run of commit fe4c6ec, with the netlists of design/ at that commit. Only the comparator's figure is
+the CI run of commit 709edbb, with the netlists of design/ at that commit. Only the comparator's figure is
 extracted from a layout. The controller's figure is the die of the OpenROAD flow's placed and routed layout,
 and the other figures are estimates from the blocks' devices and kit cells.
 

@@ -35,7 +35,7 @@ finding that held, with its fix and the run that covers it.
      - serious
      - ENOB taken at -1 dBFS; Cp budgeted at 100 fF; the adc bench prints its fitted gain and range.
        Withdrawn at L1: the tone is full scale again and range units restore the range.
-     - adc bench, adc_range row; enob row (model, not built yet)
+     - adc bench, adc_range row; enob row on the model's full-scale tone
    * - R4
      - A switch sized for 200 ohm injects up to 45 mV of channel charge and about 2 mV rms of harmonics
        at ss, 85 C.
@@ -100,9 +100,9 @@ against the design as built, and the table below keeps the outcome.
      - The ENOB row names a full-scale tone, which the port table puts at 1.80 Vpp, while a top-plate
        sampled array clips above 0.9 V x 511/512 / (1 + Cp/Ct), so a 0 dBFS tone loses about 3 bits.
      - serious
-     - Open. The model that judges ENOB is not built yet; its bench must use the full-scale tone, and
-       the range must be restored (for example by sampling part of the array's bottom plates on the input).
-     - listed in signoff/pending under the enob row
+     - Range units restore the range (L1), and the model bench converts the 1.80 Vpp tone with the
+       weights and range of its own block runs.
+     - enob and enob_stretch rows on the model; adc_range on transistors
    * - S3
      - Two converters of an I/Q pair, each with its own reset synchroniser, can leave reset one clock apart
        when RST_N is released near a CLK edge, and then sample 71 ns apart until the next reset.
@@ -115,8 +115,7 @@ against the design as built, and the table below keeps the outcome.
 ===============================
 
 The first landing was run whole, its netlists were read, and one whole-converter run at tt was plotted. The
-table below keeps each finding, with the fix and the row or run that covers it. L4 and L10 belong to the
-model and the bench layout, which are not built yet.
+table below keeps each finding, with the fix and the row or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +149,11 @@ model and the bench layout, which are not built yet.
      - A command bench copies the simulated comparator from the run's netlist with xp and xn as ports
        and holds them there; the run's deck names the netlist it included.
      - comparator_noise on the extracted comparator at tt, ss and ff
+   * - L4
+     - The measures sat in .control blocks of the stimulus, and five of the nine benches had no Python step.
+     - moderate
+     - Every bench folder holds tran.spi, tran.meas and tran.py, and the shared measures live in sim/measure.py.
+     - the structure of sim/; pytest of sim/measure.py
    * - L5
      - Twelve whole-converter runs shared the machine with the other benches and came near their
        time-out.
@@ -180,3 +184,10 @@ model and the bench layout, which are not built yet.
      - serious
      - The fault patches the schematic and the layout script alike and reruns the script.
      - the faults check on cal_offset_typical
+   * - L10
+     - A DAC weight slip cannot make a successive-approximation code fall while its comparisons are
+       noiseless, so a monotonicity row cannot catch bits 6 and 7 exchanged.
+     - serious
+     - The fault dac_bits_swapped retypes the array and is caught by the model's largest DNL at tt; the
+       monotonic row reads the model's noise-free static transfer, and the bench says so.
+     - faults check on model_dnl; monotonic row

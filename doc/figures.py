@@ -202,7 +202,7 @@ def model_linearity(spec, output):
     lower.plot(codes, stored["inl"], linewidth=0.6, color="tab:orange")
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("code")
-    transfer.set_title(f"Noise-free ramp, lowest-ENOB sample of {count} ({folder.name}), model", fontsize=9)
+    transfer.set_title(f"Noise-free ramp, lowest-ENOB of {count} samples ({folder.name}), model", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
@@ -219,8 +219,8 @@ def model_spectrum(spec, output):
     axis.set_ylim(-120, 5)
     axis.set_xlabel("frequency (kHz) at 1 MS/s")
     axis.set_ylabel("power against the tone (dB)")
-    axis.set_title(f"1.80 Vpp tone on bin 2039 of 4096, {folder.name}: "
-                   f"SINAD {figures['sinad_db']:.1f} dB, ENOB {figures['enob_bits']:.2f}, model", fontsize=8)
+    axis.set_title(f"1.80 Vpp, bin 2039 of 4096, {folder.name}\n"
+                   f"SINAD {figures['sinad_db']:.1f} dB, ENOB {figures['enob_bits']:.2f} bit, model", fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

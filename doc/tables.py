@@ -213,7 +213,7 @@ def yield_table(specs, values, corners, said):
         if spec is None:
             raise TableError(f"the configuration has no row {name}")
         if not values.get(name):
-            reason = f" ({said[name]})" if name in said else ""
+            reason = f" (sign-off: ``{said[name]}``)" if name in said else ""
             notes.append(f"{name} gave no value in this run{reason}.")
             continue
         unit = f" {spec['unit']}" if spec.get("unit") else ""

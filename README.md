@@ -33,13 +33,15 @@ the full 1.8 Vpp input despite the top-plate parasitic. The comparator with its 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit fe4c6ec (2026-12-25), which ran
-`signoff run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/pamsac.toml (SIGNOFF OPEN, every open item listed in signoff/pending). The comparator
-with its trim array is drawn and extracted: every bench simulates the netlist that Magic extracts from
-build/layout/comparator.gds, as each run's cells.spice shows ("comparator, extracted by Magic"). The sampling,
-calibration and range switches, the arrays, their drivers and the range timing are still schematics with
-estimated wire loads, and the controller's kit cells are simulated from their own extracted layouts, so
-signoff labels the converter rows "on the schematic". The model rows are not built.
+The figures below come from `.ci/run` on a clean clone of commit 709edbb (2026-12-25), which ran
+`signoff run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/pamsac.toml (SIGNOFF OPEN, 33 of 34
+specification items met, the open one listed in signoff/pending). The comparator with its trim array is
+drawn and extracted: every bench simulates the netlist that Magic extracts from build/layout/comparator.gds,
+as each run's cells.spice shows ("comparator, extracted by Magic"). The sampling, calibration and range
+switches, the arrays, their drivers and the range timing are still schematics with estimated wire loads,
+and the controller's kit cells are simulated from their own extracted layouts, so signoff labels the
+converter rows "on the schematic". The model rows come from the Python model (model/), whose bench takes
+every figure it converts with from block runs of the same corner and mismatch sample.
 
 Each row below gives the worst figure of that run, where it was found, and the netlist it came from.
 
@@ -57,7 +59,10 @@ Each row below gives the worst figure of that run, where it was found, and the n
 | Reference current (reported) | reported | 3.18 uA | tt | whole converter |
 | Comparator resolution of 0.9 mV (comparator_resolve) | at most 12 ns | 9.77 ns | ss, 1.62 V, -40 C | extracted comparator |
 | Comparator input noise, estimate from .noise (comparator_noise) | at most 0.6 mV | 0.31, 0.24, 0.41 mV | tt, ss, ff | extracted comparator, estimate |
-| ENOB, monotonicity, model agreement | 9.0 bit, 0, 1 LSB | not measured | | model not built |
+| ENOB, 1.80 Vpp tone on bin 2039 of 4096 (enob) | at least 9.0 bit | 9.31 bit, worst of 20 samples | ss, 1.62 V, 85 C | model |
+| ENOB stretch (enob_stretch) | at least 9.3 bit | 9.31 bit, met | ss, 1.62 V, 85 C | model |
+| Code decreases on the noise-free ramp (monotonic) | 0 | 0 in 20 samples | ss, 1.62 V, 85 C | model |
+| Model against transistors, calibrated offset (model_agreement) | at most 1 LSB | 0.79 LSB, worst of 40 samples | ss, 1.62 V, -40 and 85 C | model and extracted comparator |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | RTL |
 | Setup slack, hold slack, route violations | 0, 0, 0 | 6.57 ns, 0.103 ns, 0 | slow and fast, 5% derate | OpenROAD flow |
 | Full scale VREF / g (project, adc_range) | at least 0.90 V | 0.929, 0.948, 0.907 V | tt, ss, ff | whole converter |
@@ -72,12 +77,20 @@ Each row below gives the worst figure of that run, where it was found, and the n
 | Resolution at each calibrated offset (project, trimmed_resolve) | at most 12 ns | 9.70 ns worst of 20 samples | ss, 1.62 V, -40 C | extracted comparator |
 | Wrong decisions at each calibrated offset (project) | 0 | 0 of 80 | ss, -40 and 85 C | extracted comparator |
 | Offset after trim, nominal die (project) | within 1.5 LSB | -0.57 LSB | tt | extracted comparator |
+| Largest DNL of the noise-free ramp (project, model_dnl) | at most 1 LSB | 0.014 LSB | tt | model, weights from the typed array |
+| ENOB at slow and cold (stretch, enob_cold) | at least 9.0 bit | 8.09 bit, missed | ss, 1.62 V, -40 C | model |
 | Comparator alone, decision delay (comparator.toml) | at most 12 ns | 9.76 ns | ss | extracted comparator |
 
-The track bench's harmonics stay above the project's 0.2 mV after four recorded sizings of the sample switch
-(doc/failures/sample_switch.rst). The stretch row at 1.5 V is printed only. CI took 2,589 s (43 minutes) of wall time on 8 cores; each
-converter run (five inputs, one calibration) took 31.8 to 36.8 CPU-minutes, the longest at ss, inside its 90-minute time-out. The rows still open
-are listed in signoff/pending, which CI prints. The crossings run outside CI are in doc/crossings.rst.
+The planted faults were all caught: majority_two by the logic bench, trim_polarity by the nominal offset
+row, dac_bits_swapped (bits 6 and 7 exchanged where design/cap_dac.py types the array) by model_dnl, and
+centroid_swap by the comparator's lvs. The track bench's harmonics stay above the project's 0.2 mV after
+four recorded sizings of the sample switch (doc/failures/sample_switch.rst). At -40 C the same switches give
+about 1.7 mV, and the model's ENOB there is about 8.2 bits, outside the specification's ENOB condition
+(section 6 of the same note). CI took 3,397 s (57 minutes) of wall time on 8 cores; the slowest converter run of
+each corner (five inputs, one calibration) took 41.8, 44.9 and 38.4 CPU-minutes at tt, ss and ff, inside its 90-minute
+time-out, and each model run took 110 to 244 CPU-seconds. Both were slower than alone, on a machine loaded
+to about 11 runs on 8 cores. The rows still open are listed in signoff/pending, which CI prints. The crossings run outside
+CI are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
 
 The drawn comparator (doc/comparator_layout.png, drawn by `doc/figures.py` from build/layout/comparator.gds) is shown below.
 
@@ -85,13 +98,14 @@ The drawn comparator (doc/comparator_layout.png, drawn by `doc/figures.py` from 
 
 ## Use
 
-The two commands are:
+The make targets are:
 
 | Command | What it does |
 |---|---|
 | `make typical` (also `slow`, `fast`) | synthesises the controller and runs every bench at that corner through `signoff sim` |
 | `make check` | builds everything from source (Python environment, controller netlist, comparator layout) and runs the pytest suite of the measurement code; `.ci/run` calls it, then `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs the track bench at sf and fs and the converter at ss, 85 C, outside CI (doc/crossings.rst) |
+| `make model-long` | runs the model bench at tt, ss, ff and ss at 85 C without mismatch, then its 2^16-point ramp and spectrum (model/long.py), outside CI |
 
 The project needs the sign-off tool `signoff`, installed on the machine, which runs the benches at the
 typical, slow and fast corners with fixed-seed mismatch and holds each figure to the specification. Only
