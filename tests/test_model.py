@@ -189,6 +189,16 @@ def test_range_halves_get_both_gates():
     assert not any(line.startswith("vuph7 ") for line in lines)
 
 
+@pytest.mark.parametrize("start", [0.0, 0.7, -2.0])
+def test_tone_phase_puts_the_tone_on_a_sine(start):
+    frequency = records.TONE_BIN / records.TONE_POINTS * 1e6
+    instants = np.arange(11) * 2 / (11 * frequency) + 1.2e-6
+    tone = 0.9 * np.sin(2 * np.pi * frequency * instants + start)
+    phasor, _, _ = measure.fit_sine(instants, tone, frequency)
+    phase = bench.tone_phase(phasor, instants, frequency)
+    assert np.max(np.abs(0.9 * np.sin(phase) - tone)) < 1e-9
+
+
 def test_missing_dac_raw_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         bench.dac_figures(tmp_path, 14e6, 1e-9)

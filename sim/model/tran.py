@@ -206,14 +206,18 @@ def track_figures(folder, vdd, vpp, frequency):
         raise BenchError(f"the track run's tone is {abs(input_phasor):.4g} V, not {vpp / 2:.4g} V")
     gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
 
-    # phase of the input tone at each instant, sine at zero
-    phase = np.angle(input_phasor * np.exp(1j * 2 * np.pi * frequency * instants)) + np.pi / 2
+    phase = tone_phase(input_phasor, instants, frequency)
     basis = np.column_stack([function(order * phase) for order in HARMONICS for function in (np.cos, np.sin)])
     coefficients, *_ = np.linalg.lstsq(basis, residual, rcond=None)
     return {"gain_error": gain - 1,
             "harmonics": coefficients.reshape(-1, 2),
             "harm_mv": 1e3 * float(np.sqrt(np.mean(residual ** 2))),
             "static_gain": static_gain}
+
+
+def tone_phase(phasor, instants, frequency):
+    """Phase of a fitted tone at each instant, the tone being |phasor| sin(phase)."""
+    return np.angle(phasor * np.exp(1j * 2 * np.pi * frequency * np.asarray(instants)))
 
 
 def noise_figure(folder):
