@@ -56,6 +56,7 @@ calibrated sample is the worst of the row.
 ===================================
 
 The model bench runs at ss, 1.62 V, -40 C for the model_agreement row, and its short track run there reads
-1.59 to 1.68 mV of harmonics, close to the track bench's 1.76 mV at the same corner. The ENOB row of the
+1.56 to 1.76 mV of harmonics over 20 samples in the CI run of commit a471988, close to the track bench's
+1.76 mV at the same corner. The ENOB row of the
 specification is taken at 85 C. The stretch row enob_cold prints the model's ENOB at -40 C in CI, and
 the design failure note on the sample switch (section 6) keeps the finding.

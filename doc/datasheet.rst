@@ -173,7 +173,7 @@ every bench reads.
 5 Characteristics
 =================
 
-The table below is sign-off's own results table (spec/table.md) of the CI run of commit 709edbb
+The table below is sign-off's own results table (spec/table.md) of the CI run of commit a471988
 (2026-12-25), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
 the netlist behind each row added. Sign-off calls every converter row "on the schematic" because the
 switches, arrays, drivers and range timing are schematics with estimated wire loads (60 fF on each top
@@ -266,13 +266,13 @@ corner, temperature and mismatch sample.
      - extracted comparator, estimate
    * - enob: ENOB, full-scale near-Nyquist tone, worst mismatch sample, model
      - at least 9
-     - 9.3135 bit
+     - 9.3476 bit
      - ss temp=85 sample 8
      - met on the schematic
      - model
    * - enob_stretch: ENOB stretch goal, model
      - at least 9.3
-     - 9.3135 bit
+     - 9.3476 bit
      - ss temp=85 sample 8
      - met on the schematic (stretch)
      - model
@@ -416,7 +416,7 @@ corner, temperature and mismatch sample.
      - transistors, extracted comparator
    * - enob_cold: ENOB, full-scale near-Nyquist tone, slow, 1.62 V, -40 C, outside the specification's condition, model
      - at least 9
-     - 8.0887 bit
+     - 8.1328 bit
      - ss temp=-40 sample 8
      - missed on the schematic (stretch)
      - model
@@ -491,7 +491,7 @@ on that noise-free transfer; a weight slip shows in DNL and ENOB instead, which 
 6.1 Results
 -----------
 
-The model rows of the CI run of commit 709edbb are summarised below. Each condition runs 20 fixed-seed
+The model rows of the CI run of commit a471988 are summarised below. Each condition runs 20 fixed-seed
 mismatch samples, and each sample takes its block figures from its own runs.
 
 .. list-table::
@@ -503,9 +503,9 @@ mismatch samples, and each sample takes its block figures from its own runs.
      - ss, 1.62 V, -40 C
      - tt, no mismatch
    * - ENOB, 1.80 Vpp tone on bin 2039 of 4096
-     - 9.31 to 9.42 bit
-     - 8.09 to 8.27 bit
-     - 9.51 bit
+     - 9.35 to 9.40 bit
+     - 8.13 to 8.28 bit
+     - 9.49 bit
    * - Code decreases on the noise-free ramp
      - 0
      - 0
@@ -539,7 +539,7 @@ The specification's ENOB row (9.0 bit) and its stretch (9.3 bit) are met at 85 C
 switches' sampled error grows to about 1.7 mV rms (design failure note on the sample switch, section 6), and the
 model's ENOB falls to about 8.2 bits. That condition is outside the specification's ENOB row and is printed
 by the stretch row enob_cold. The two offsets differ where the model's five noisy votes end one trim word
-away from the transistors' noiseless search, by about one trim step. Each model run took 110 to 244
+away from the transistors' noiseless search, by about one trim step. Each model run took 115 to 227
 CPU-seconds (its run_cpu_s figure), above the 90 s aimed at. The largest share is the threshold searches
 of the offset run: timed alone on one sample at tt, -40 C, it took 67 CPU-seconds and the DAC run 18.
 
@@ -557,7 +557,7 @@ Records too long for CI are taken outside it by ``make model-long``, which runs 
 ff and at ss, 1.62 V, 85 C without mismatch, then model/long.py on each run's block figures: a noisy ramp
 of 2^16 conversions over +-1.05 V (64 a code, with comparator noise and kT/C, read from its code histogram)
 and a spectrum of 2^16 conversions of the 1.80 Vpp tone on bin 32603 (497.5 kHz). The results of that
-command on commit 709edbb's benches are given below.
+command on commit a471988's benches are given below.
 
 .. list-table::
    :header-rows: 1
@@ -570,9 +570,9 @@ command on commit 709edbb's benches are given below.
      - ff, 1.98 V, 85 C
    * - ENOB, 2^16-point spectrum
      - 9.50 bit
-     - 8.20 bit
-     - 9.36 bit
-     - 9.54 bit
+     - 8.21 bit
+     - 9.37 bit
+     - 9.53 bit
    * - Largest DNL, noisy ramp histogram
      - 0.17 LSB
      - 0.18 LSB
@@ -600,7 +600,7 @@ six-bit search of the trim word, one comparison a step, and measures the offset 
 before and after the trim on transistors with the extracted comparator. It then times the comparator and
 checks its decisions at 0.9 mV either side of each sample's calibrated offset. The model bench converts
 with each sample's own block figures. The table below is the output of ``build/venv/bin/python
-doc/tables.py VALUES`` on the values.csv of the CI run of commit 709edbb. Samples met counts the samples
+doc/tables.py VALUES`` on the values.csv of the CI run of commit a471988. Samples met counts the samples
 inside the row's limit, and the worst value is the sample nearest the limit or furthest beyond it.
 
 .. list-table::
@@ -669,19 +669,19 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - enob
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 9.31 bit
+     - 9.35 bit
      - 
      - 
    * - enob_stretch (stretch)
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 9.31 bit
+     - 9.35 bit
      - 
      - 
    * - enob_cold (stretch)
      - ss, 1.62 V, -40 C
      - 0 of 20
-     - 8.09 bit
+     - 8.13 bit
      - 
      - 
    * - monotonic
@@ -727,14 +727,14 @@ The rows below are printed by sign-off and gate nothing. Their figures in the sa
      - Outcome
    * - enob_stretch
      - at least 9.3 bit at ss, 1.62 V, 85 C
-     - met, 9.31 bit in the worst of 20 samples (model)
+     - met, 9.35 bit in the worst of 20 samples (model)
    * - offset_calibrated_1v5
      - within 1.5 LSB at ss, 1.5 V, -40 and 85 C
      - not measured: one of 40 runs (sample 2 at -40 C) left four search comparisons unresolved and
        stopped, so sign-off records no value; the other 39 completed
    * - enob_cold
      - at least 9.0 bit at ss, 1.62 V, -40 C
-     - missed, 8.09 to 8.27 bit in 20 samples (model), set by the sampled error of the switches when cold
+     - missed, 8.13 to 8.28 bit in 20 samples (model), set by the sampled error of the switches when cold
    * - offset_pretrim, reference_current
      - reported
      - -4.92 to +3.32 LSB (transistors, extracted comparator); 3.18 uA at tt (transistors)
@@ -743,13 +743,13 @@ The rows below are printed by sign-off and gate nothing. Their figures in the sa
 ======
 
 The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit
-709edbb is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
+a471988 is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
 placed in common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit
 on one preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn
 yet.
 
 The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
-the CI run of commit 709edbb, with the netlists of design/ at that commit. Only the comparator's figure is
+the CI run of commit a471988, with the netlists of design/ at that commit. Only the comparator's figure is
 extracted from a layout. The controller's figure is the die of the OpenROAD flow's placed and routed layout,
 and the other figures are estimates from the blocks' devices and kit cells.
 

@@ -79,9 +79,10 @@ gain error -0.02 %, tracking error 0.007 LSB).
 The track bench is held at the ENOB condition (ss, 1.62 V, 85 C). Run at
 ss, 1.62 V, -40 C (`signoff sim signoff/pamsac.toml track --corner ss --at
 temp=-40`) the kept gate gives 1.76 mV rms of harmonics and a gain error of
--0.07 %, four times the figure at 85 C. The model bench's short track run at
-the same corner reads 1.59 to 1.68 mV, and its ENOB there is 8.19 to 8.25
-bits on three mismatch samples, against 9.35 to 9.40 bits at 85 C. Both
+-0.07 %, four times the figure at 85 C. In the CI run of commit a471988 the
+model bench's short track run at the same corner reads 1.56 to 1.76 mV, and
+its ENOB there is 8.13 to 8.28 bits over 20 mismatch samples, against 9.35 to
+9.40 bits at 85 C. Both
 devices of the gate have their highest thresholds when cold, so their
 conductance and their turn-off instants move most with the input there. The
 split between those two was not measured. The gate was not changed, because

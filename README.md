@@ -33,7 +33,7 @@ the full 1.8 Vpp input despite the top-plate parasitic. The comparator with its 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 709edbb (2026-12-25), which ran
+The figures below come from `.ci/run` on a clean clone of commit a471988 (2026-12-25), which ran
 `signoff run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/pamsac.toml (SIGNOFF OPEN, 33 of 34
 specification items met, the open one listed in signoff/pending). The comparator with its trim array is
 drawn and extracted: every bench simulates the netlist that Magic extracts from build/layout/comparator.gds,
@@ -59,8 +59,8 @@ Each row below gives the worst figure of that run, where it was found, and the n
 | Reference current (reported) | reported | 3.18 uA | tt | whole converter |
 | Comparator resolution of 0.9 mV (comparator_resolve) | at most 12 ns | 9.77 ns | ss, 1.62 V, -40 C | extracted comparator |
 | Comparator input noise, estimate from .noise (comparator_noise) | at most 0.6 mV | 0.31, 0.24, 0.41 mV | tt, ss, ff | extracted comparator, estimate |
-| ENOB, 1.80 Vpp tone on bin 2039 of 4096 (enob) | at least 9.0 bit | 9.31 bit, worst of 20 samples | ss, 1.62 V, 85 C | model |
-| ENOB stretch (enob_stretch) | at least 9.3 bit | 9.31 bit, met | ss, 1.62 V, 85 C | model |
+| ENOB, 1.80 Vpp tone on bin 2039 of 4096 (enob) | at least 9.0 bit | 9.35 bit, worst of 20 samples | ss, 1.62 V, 85 C | model |
+| ENOB stretch (enob_stretch) | at least 9.3 bit | 9.35 bit, met | ss, 1.62 V, 85 C | model |
 | Code decreases on the noise-free ramp (monotonic) | 0 | 0 in 20 samples | ss, 1.62 V, 85 C | model |
 | Model against transistors, calibrated offset (model_agreement) | at most 1 LSB | 0.79 LSB, worst of 40 samples | ss, 1.62 V, -40 and 85 C | model and extracted comparator |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | RTL |
@@ -78,7 +78,7 @@ Each row below gives the worst figure of that run, where it was found, and the n
 | Wrong decisions at each calibrated offset (project) | 0 | 0 of 80 | ss, -40 and 85 C | extracted comparator |
 | Offset after trim, nominal die (project) | within 1.5 LSB | -0.57 LSB | tt | extracted comparator |
 | Largest DNL of the noise-free ramp (project, model_dnl) | at most 1 LSB | 0.014 LSB | tt | model, weights from the typed array |
-| ENOB at slow and cold (stretch, enob_cold) | at least 9.0 bit | 8.09 bit, missed | ss, 1.62 V, -40 C | model |
+| ENOB at slow and cold (stretch, enob_cold) | at least 9.0 bit | 8.13 bit, missed | ss, 1.62 V, -40 C | model |
 | Comparator alone, decision delay (comparator.toml) | at most 12 ns | 9.76 ns | ss | extracted comparator |
 
 The planted faults were all caught: majority_two by the logic bench, trim_polarity by the nominal offset
@@ -86,9 +86,9 @@ row, dac_bits_swapped (bits 6 and 7 exchanged where design/cap_dac.py types the 
 centroid_swap by the comparator's lvs. The track bench's harmonics stay above the project's 0.2 mV after
 four recorded sizings of the sample switch (doc/failures/sample_switch.rst). At -40 C the same switches give
 about 1.7 mV, and the model's ENOB there is about 8.2 bits, outside the specification's ENOB condition
-(section 6 of the same note). CI took 3,397 s (57 minutes) of wall time on 8 cores; the slowest converter run of
-each corner (five inputs, one calibration) took 41.8, 44.9 and 38.4 CPU-minutes at tt, ss and ff, inside its 90-minute
-time-out, and each model run took 110 to 244 CPU-seconds. Both were slower than alone, on a machine loaded
+(section 6 of the same note). CI took 3,185 s (53 minutes) of wall time on 8 cores; the slowest converter run of
+each corner (five inputs, one calibration) took 40.0, 43.3 and 37.6 CPU-minutes at tt, ss and ff, inside its 90-minute
+time-out, and each model run took 115 to 227 CPU-seconds. Both were slower than alone, on a machine loaded
 to about 11 runs on 8 cores. The rows still open are listed in signoff/pending, which CI prints. The crossings run outside
 CI are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
 
