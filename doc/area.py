@@ -14,6 +14,9 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sim"))
+import measure  # noqa: E402
+
 PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_CELL = "sky130_fd_sc_hd__"
@@ -48,25 +51,12 @@ class AreaError(Exception):
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
-def logical_lines(path):
-    joined = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
 def subcircuits(folder):
     """Instances of every subcircuit of the folder's SPICE files, as (model, parameters)."""
     found = {}
     for path in sorted(folder.glob("*.spice")):
         name = None
-        for line in logical_lines(path):
+        for line in measure.logical_lines(path.read_text()):
             words = line.split()
             keyword = words[0].lower()
             if keyword == ".subckt":

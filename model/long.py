@@ -60,8 +60,7 @@ def main():
     for run in arguments.runs:
         figures = long_figures(blocks_from(run / "model.json"))
         print(f"# {run}")
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
+        measure.print_figures(figures)
     return 0
 
 

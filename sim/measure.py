@@ -7,9 +7,15 @@ import argparse
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import numpy as np
+
+
+TRACK_HOLD        = 100e-9          # held value read this long after the sample opens
+TRACK_STEPS       = 2               # samples of the full-scale step ahead of the tone
+STATIC_GAIN_RANGE = (0.5, 1.2)      # the range units attenuate the held value by under 10 %
 
 
 class MeasureError(Exception):
@@ -136,6 +142,19 @@ def post_step(bench, compute, log="run.log", options=(), argv=None):
     return 0
 
 
+def run_ngspice(folder, name, text):
+    """Writes NAME.sp in folder, runs it there into NAME.log, and returns the log's text."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              stdout=log, stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        raise MeasureError(f"ngspice exited with {code} in the {name} run")
+    return (folder / f"{name}.log").read_text(errors="replace")
+
+
 def print_figures(figures):
     """Figures as "name = value" lines, six digits as ngspice echoes them."""
     for name, value in figures.items():
@@ -187,6 +206,49 @@ def fit_sine(instants, values, frequency):
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
     residual = values - basis @ coefficients
     return complex(coefficients[0], coefficients[1]), float(coefficients[2]), residual
+
+
+def held_tone(time, waves, samples, tone_vpp, frequency):
+    """Held tone of a track run, referred to the input through the run's static gain.
+
+    The run takes TRACK_STEPS samples of a full-scale step and then samples of
+    the tone. Returns the sampling edges, the static gain, the tone's instants,
+    the input tone's phasor, the held tone's gain against the static gain and
+    the residual of its fit.
+    """
+    enable = waves["v(en)"]
+    held = waves["v(topp)"] - waves["v(topn)"]
+    source = waves["v(srcp)"] - waves["v(srcn)"]
+    if enable.max() - enable.min() < 0.5:
+        raise MeasureError("track enable never switches")
+    threshold = 0.5 * (enable.max() + enable.min())
+    edges = crossings(time, enable, threshold, rising=False)
+    edges = edges[edges + TRACK_HOLD <= time[-1]]
+    expected = int(samples) + TRACK_STEPS
+    if edges.size != expected:
+        raise MeasureError(f"{edges.size} samples taken, {expected} expected")
+
+    # The range units attenuate the held value by design, so every held sample
+    # is divided by the static gain of the step samples of the same run.
+    steps = edges[:TRACK_STEPS]
+    step_held = np.interp(steps + TRACK_HOLD, time, held)
+    step_input = np.interp(steps, time, source)
+    if abs(step_input[0] - step_input[-1]) < 0.5 * tone_vpp:
+        raise MeasureError("the step samples see no full-scale step")
+    static_gain = (step_held[0] - step_held[-1]) / (step_input[0] - step_input[-1])
+    if not STATIC_GAIN_RANGE[0] < static_gain < STATIC_GAIN_RANGE[1]:
+        raise MeasureError(f"static gain {static_gain:.4g} is outside {STATIC_GAIN_RANGE}")
+
+    # The gain is the held phasor projected on the input's phasor at the same
+    # instants, so an inverted tone reads -200 % and not 0 %.
+    instants = edges[TRACK_STEPS:]
+    held_phasor, _, residual = fit_sine(instants, np.interp(instants + TRACK_HOLD, time, held) / static_gain,
+                                        frequency)
+    input_phasor, _, _ = fit_sine(instants, np.interp(instants, time, source), frequency)
+    if abs(abs(input_phasor) / (tone_vpp / 2) - 1) > 0.01:
+        raise MeasureError(f"input tone is {abs(input_phasor):.4g} V, not {tone_vpp / 2:.4g} V")
+    gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
+    return edges, static_gain, instants, input_phasor, gain, residual
 
 
 def sinad_db(record, signal_bin):

@@ -220,8 +220,7 @@ def main():
         return 1
     for code, x in sorted(zip(codes, inputs), key=lambda pair: pair[1]):
         print(f"# input {x:9.2f} LSB  code {code:4d}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -36,7 +36,6 @@ NOISE_BENCH   = ROOT / "sim/noise/tran.py"
 TRIAL_WORDS   = (33, 34, 36, 40, 48)      # word 32 plus one bit; bit 5 from word 0
 TRACK_PHASES  = 11                        # sampling phases of the short track run
 TRACK_STRIDE  = 2                         # tone cycles between samples, in elevenths
-TRACK_HOLD    = 100e-9                    # held value read this long after the sample opens
 HARMONICS     = range(2, 6)
 MODEL_SEED    = 7919                      # noise of the model, offset from the mismatch seed
 RAMP_DECIMATION = 64                      # ramp points kept for the transfer plot
@@ -116,18 +115,6 @@ def track_deck(header, netlist):
                       *lines, *control, ".end"]) + "\n"
 
 
-def run_ngspice(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"ngspice exited with {code} in the {name} run")
-    return text
-
-
 # ------------------------------------------------------------------------------
 # Figures of the block runs
 # ------------------------------------------------------------------------------
@@ -179,33 +166,12 @@ def offset_figures(text):
     return found, steps
 
 
-def track_figures(folder, vdd, vpp, frequency):
+def track_figures(folder, vpp, frequency):
     """Sampled gain error and harmonics of the short track run, input-referred."""
     times, waves = measure.read_raw(folder / "model_track.raw", ["v(en)", "v(topp)", "v(topn)",
                                                                  "v(srcp)", "v(srcn)"])
-    held = waves["v(topp)"] - waves["v(topn)"]
-    source = waves["v(srcp)"] - waves["v(srcn)"]
-    edges = measure.crossings(times, waves["v(en)"], vdd / 2, rising=False)
-    edges = edges[edges + TRACK_HOLD <= times[-1]]
-    if edges.size != TRACK_PHASES + 2:
-        raise BenchError(f"the track run sampled {edges.size} times, not {TRACK_PHASES + 2}")
-
-    # two step samples give the static gain that the range units set
-    step_held = np.interp(edges[:2] + TRACK_HOLD, times, held)
-    step_input = np.interp(edges[:2], times, source)
-    if abs(step_input[0] - step_input[1]) < vpp / 2:
-        raise BenchError("the step samples of the track run see no full-scale step")
-    static_gain = (step_held[0] - step_held[1]) / (step_input[0] - step_input[1])
-
-    instants = edges[2:]
-    samples = np.interp(instants + TRACK_HOLD, times, held) / static_gain
-    inputs = np.interp(instants, times, source)
-    held_phasor, _, residual = measure.fit_sine(instants, samples, frequency)
-    input_phasor, _, _ = measure.fit_sine(instants, inputs, frequency)
-    if abs(abs(input_phasor) / (vpp / 2) - 1) > 0.01:
-        raise BenchError(f"the track run's tone is {abs(input_phasor):.4g} V, not {vpp / 2:.4g} V")
-    gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
-
+    _, static_gain, instants, input_phasor, gain, residual = measure.held_tone(
+        times, waves, TRACK_PHASES, vpp, frequency)
     phase = tone_phase(input_phasor, instants, frequency)
     basis = np.column_stack([function(order * phase) for order in HARMONICS for function in (np.cos, np.sin)])
     coefficients, *_ = np.linalg.lstsq(basis, residual, rcond=None)
@@ -267,21 +233,20 @@ def main():
     started = time.process_time()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
     fclk = float(os.environ["SIGNOFF_FCLK"])
     tedge = float(os.environ["SIGNOFF_TEDGE"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     try:
-        run_ngspice(folder, "dac", dac_deck(header, netlist))
-        offset_log = run_ngspice(folder, "offset", offset_deck(header, netlist))
-        run_ngspice(folder, "track", track_deck(header, netlist))
+        measure.run_ngspice(folder, "dac", dac_deck(header, netlist))
+        offset_log = measure.run_ngspice(folder, "offset", offset_deck(header, netlist))
+        measure.run_ngspice(folder, "track", track_deck(header, netlist))
         noise = noise_figure(folder / "noise")
 
         step, left, capacitance = dac_figures(folder, fclk, tedge)
         transistor, trim_steps = offset_figures(offset_log)
-        track = track_figures(folder, vdd, records.TONE_VPP, records.TONE_BIN / records.TONE_POINTS * 1e6)
+        track = track_figures(folder, records.TONE_VPP, records.TONE_BIN / records.TONE_POINTS * 1e6)
         blocks = Blocks(vref=vref, step=step, left=left, top_capacitance=capacitance,
                         temperature_c=temperature, offset_word32=transistor["offset_w32"],
                         trim_step=trim_steps, noise_rms=noise, track_gain_error=track["gain_error"],
@@ -320,8 +285,7 @@ def main():
           f"{records.RAMP_POINTS}-point ramp over +-{records.RAMP_SPAN} V")
     print(f"# ENOB on {records.TONE_POINTS} conversions of a {records.TONE_VPP} Vpp tone on bin "
           f"{records.TONE_BIN}, with comparator noise, kT/C and the track's sampled error")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

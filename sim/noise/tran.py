@@ -6,7 +6,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -116,20 +115,14 @@ def main():
         prefix = latch_prefix(lines)
         held = run_dir / "held.spice"
         held.write_text(held_text(lines, netlist))
-        (run_dir / "run.sp").write_text(deck_text(os.environ["SIGNOFF_HEADER"], netlist, held, prefix))
-        with open(run_dir / "run.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir,
-                                  stdout=log, stderr=subprocess.STDOUT).returncode
-        if code != 0:
-            raise measure.MeasureError(f"ngspice exited with {code}")
-        figures, state = read_log((run_dir / "run.log").read_text(errors="replace"))
+        text = deck_text(os.environ["SIGNOFF_HEADER"], netlist, held, prefix)
+        figures, state = read_log(measure.run_ngspice(run_dir, "run", text))
     except (measure.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
     print(f"# netlist {netlist}, comparator {FORMS[prefix]}")
     print(f"# {latch_words(state, vdd)}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -16,11 +16,8 @@ import measure  # noqa: E402
 # ------------------------------------------------------------------------------
 # Settings
 # ------------------------------------------------------------------------------
-HOLD_DELAY        = 100e-9        # held value read this long after the switch opens
 TRACK_MARGIN      = 2e-9          # tracking error read this long before it opens
-STEP_SAMPLES      = 2             # conversions of the full-scale step ahead of the tone
 CODES             = 1024
-STATIC_GAIN_RANGE = (0.5, 1.2)    # the range units attenuate the held value by under 10 %
 
 # break-before-make times that the deck prints in seconds
 TIMES = ["sample_off", "range_start", "range_off", "drive_start", "gate_margin", "drive_margin",
@@ -53,48 +50,14 @@ def timing_figures(text):
 
 def track_figures(time, waves, parameters):
     """Gain error (%), harmonics (mV rms), step settling (LSB) and top-plate excursion (V)."""
-    enable = waves["v(en)"]
-    held = waves["v(topp)"] - waves["v(topn)"]
-    source = waves["v(srcp)"] - waves["v(srcn)"]
-    if enable.max() - enable.min() < 0.5:
-        raise measure.MeasureError("track enable never switches")
-    threshold = 0.5 * (enable.max() + enable.min())
-    edges = measure.crossings(time, enable, threshold, rising=False)
-    edges = edges[edges + HOLD_DELAY <= time[-1]]
-
-    expected = int(parameters["samples"]) + STEP_SAMPLES
-    if edges.size != expected:
-        raise measure.MeasureError(f"{edges.size} samples taken, {expected} expected")
+    edges, static_gain, _, _, gain, residual = measure.held_tone(
+        time, waves, parameters["samples"], parameters["tone_vpp"], parameters["tone_frequency"])
 
     lsb = 2 * parameters["vref"] / CODES
-    step_edge = edges[STEP_SAMPLES - 1] - TRACK_MARGIN
+    step_edge = edges[measure.TRACK_STEPS - 1] - TRACK_MARGIN
+    held = waves["v(topp)"] - waves["v(topn)"]
+    source = waves["v(srcp)"] - waves["v(srcn)"]
     tracking = np.interp(step_edge, time, held) - np.interp(step_edge, time, source)
-
-    # The range units attenuate the held value by design, so every held sample
-    # is divided by the static gain of the two step samples of the same run.
-    # The gain error is then the tone's gain against the static gain, and the
-    # harmonics are referred to the input.
-    steps = edges[:STEP_SAMPLES]
-    step_held = np.interp(steps + HOLD_DELAY, time, held)
-    step_input = np.interp(steps, time, source)
-    if abs(step_input[0] - step_input[-1]) < 0.5 * parameters["tone_vpp"]:
-        raise measure.MeasureError("the step samples see no full-scale step")
-    static_gain = (step_held[0] - step_held[-1]) / (step_input[0] - step_input[-1])
-    if not STATIC_GAIN_RANGE[0] < static_gain < STATIC_GAIN_RANGE[1]:
-        raise measure.MeasureError(f"static gain {static_gain:.4g} is outside {STATIC_GAIN_RANGE}")
-
-    # The gain is the held phasor projected on the input's phasor at the same
-    # instants, so an inverted tone reads -200 % and not 0 %.
-    instants = edges[STEP_SAMPLES:]
-    samples = np.interp(instants + HOLD_DELAY, time, held) / static_gain
-    inputs = np.interp(instants, time, source)
-    frequency = parameters["tone_frequency"]
-    held_phasor, _, residual = measure.fit_sine(instants, samples, frequency)
-    input_phasor, _, _ = measure.fit_sine(instants, inputs, frequency)
-    ideal = parameters["tone_vpp"] / 2
-    if abs(abs(input_phasor) / ideal - 1) > 0.01:
-        raise measure.MeasureError(f"input tone is {abs(input_phasor):.4g} V, not {ideal:.4g} V")
-    gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
 
     # Excursion from the first sample on, because until then the plates are
     # still charging from an operating point that no conversion sees.
