@@ -173,8 +173,8 @@ every bench reads.
 5 Characteristics
 =================
 
-The table below is sign-off's own results table (spec/table.md) of the CI run of commit a471988
-(2026-12-25), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
+The table below is sign-off's own results table (spec/table.md) of the CI run of commit e75d645
+(2026-12-26), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
 the netlist behind each row added. Sign-off calls every converter row "on the schematic" because the
 switches, arrays, drivers and range timing are schematics with estimated wire loads (60 fF on each top
 plate, 2 fF a net plus 1 fF a fanout elsewhere). The comparator is simulated from the netlist extracted
@@ -491,7 +491,7 @@ on that noise-free transfer; a weight slip shows in DNL and ENOB instead, which 
 6.1 Results
 -----------
 
-The model rows of the CI run of commit a471988 are summarised below. Each condition runs 20 fixed-seed
+The model rows of the CI run of commit e75d645 are summarised below. Each condition runs 20 fixed-seed
 mismatch samples, and each sample takes its block figures from its own runs.
 
 .. list-table::
@@ -539,7 +539,7 @@ The specification's ENOB row (9.0 bit) and its stretch (9.3 bit) are met at 85 C
 switches' sampled error grows to about 1.7 mV rms (design failure note on the sample switch, section 6), and the
 model's ENOB falls to about 8.2 bits. That condition is outside the specification's ENOB row and is printed
 by the stretch row enob_cold. The two offsets differ where the model's five noisy votes end one trim word
-away from the transistors' noiseless search, by about one trim step. Each model run took 115 to 227
+away from the transistors' noiseless search, by about one trim step. Each model run took 113 to 248
 CPU-seconds (its run_cpu_s figure), above the 90 s aimed at. The largest share is the threshold searches
 of the offset run: timed alone on one sample at tt, -40 C, it took 67 CPU-seconds and the DAC run 18.
 
@@ -600,7 +600,7 @@ six-bit search of the trim word, one comparison a step, and measures the offset 
 before and after the trim on transistors with the extracted comparator. It then times the comparator and
 checks its decisions at 0.9 mV either side of each sample's calibrated offset. The model bench converts
 with each sample's own block figures. The table below is the output of ``build/venv/bin/python
-doc/tables.py VALUES`` on the values.csv of the CI run of commit a471988. Samples met counts the samples
+doc/tables.py VALUES`` on the values.csv of the CI run of commit e75d645. Samples met counts the samples
 inside the row's limit, and the worst value is the sample nearest the limit or furthest beyond it.
 
 .. list-table::
@@ -743,13 +743,13 @@ The rows below are printed by sign-off and gate nothing. Their figures in the sa
 ======
 
 The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit
-a471988 is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
+e75d645 is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
 placed in common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit
 on one preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn
 yet.
 
 The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
-the CI run of commit a471988, with the netlists of design/ at that commit. Only the comparator's figure is
+the CI run of commit e75d645, with the netlists of design/ at that commit. Only the comparator's figure is
 extracted from a layout. The controller's figure is the die of the OpenROAD flow's placed and routed layout,
 and the other figures are estimates from the blocks' devices and kit cells.
 

@@ -33,7 +33,7 @@ the full 1.8 Vpp input despite the top-plate parasitic. The comparator with its 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit a471988 (2026-12-25), which ran
+The figures below come from `.ci/run` on a clean clone of commit e75d645 (2026-12-26), which ran
 `signoff run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/pamsac.toml (SIGNOFF OPEN, 33 of 34
 specification items met, the open one listed in signoff/pending). The comparator with its trim array is
 drawn and extracted: every bench simulates the netlist that Magic extracts from build/layout/comparator.gds,
@@ -86,9 +86,9 @@ row, dac_bits_swapped (bits 6 and 7 exchanged where design/cap_dac.py types the 
 centroid_swap by the comparator's lvs. The track bench's harmonics stay above the project's 0.2 mV after
 four recorded sizings of the sample switch (doc/failures/sample_switch.rst). At -40 C the same switches give
 about 1.7 mV, and the model's ENOB there is about 8.2 bits, outside the specification's ENOB condition
-(section 6 of the same note). CI took 3,185 s (53 minutes) of wall time on 8 cores; the slowest converter run of
-each corner (five inputs, one calibration) took 40.0, 43.3 and 37.6 CPU-minutes at tt, ss and ff, inside its 90-minute
-time-out, and each model run took 115 to 227 CPU-seconds. Both were slower than alone, on a machine loaded
+(section 6 of the same note). CI took 3,523 s (59 minutes) of wall time on 8 cores; the slowest converter run of
+each corner (five inputs, one calibration) took 42.9, 46.5 and 40.4 CPU-minutes at tt, ss and ff, inside its 90-minute
+time-out, and each model run took 113 to 248 CPU-seconds. Both were slower than alone, on a machine loaded
 to about 11 runs on 8 cores. The rows still open are listed in signoff/pending, which CI prints. The crossings run outside
 CI are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
 
