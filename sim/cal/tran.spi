@@ -37,6 +37,10 @@ rcen  censrc cen {rclk}
 
 xswp  inp  topp sen  vdd  vss  sample_switch
 xswn  inn  topn sen  vdd  vss  sample_switch
+
+* A run that starts tracking from the operating point leaves the boosters'
+* capacitors floating, so each starts charged to vdd as after a hold.
+.ic v(xswp.xboost.top)={vcm+vdd} v(xswn.xboost.top)={vcm+vdd}
 xcalp topp vref cen  vdd  vss  cal_switch
 xcaln topn vref cen  vdd  vss  cal_switch
 
@@ -122,6 +126,7 @@ let offset_post = 0
 let phase       = 0
 let runs        = 0
 let undecided   = 0
+let decide_max  = 0
 while phase lt 3
   if phase eq 1
     let steps = 6
@@ -194,6 +199,20 @@ while phase lt 3
       end
     end
     let decision = vout gt half
+
+    * Decision time from the clock edge to the first latch output low, the
+    * whole run for a comparison left undecided. The first sample past each
+    * crossing is taken, so no measure can fail.
+    let lowest  = (v(xdut.sp) + v(xdut.sn) - abs(v(xdut.sp) - v(xdut.sn)))/2
+    let clk_sel = time + 1e3*(v(clk) lt half)
+    let set_sel = time + 1e3*(lowest gt half)
+    let decide  = vecmin(set_sel) - vecmin(clk_sel)
+    if vecmin(set_sel) gt 1
+      let decide = time[length(time) - 1] - vecmin(clk_sel)
+    end
+    if decide gt decide_max
+      let decide_max = decide
+    end
 
     if phase eq 1
       if decision eq 1
