@@ -184,3 +184,27 @@ The step row holds at ss, 85 C only. At ff, 85 C the largest step is
 1.70 mV, where the landed layout gives 1.55 mV on the same testbench
 (`--corner ff --at temp=85`, extracted), so a calibrated offset there can
 reach one step, about 1 LSB, against the limit of 1.5 LSB.
+
+7 Trim lines beside the inputs
+------------------------------
+
+The redrawn comparator takes its inputs and its trim bits out at the same
+edge, and the extraction couples inp 4.80 fF to the complement line of trim
+bit 0 and 3.91 fF to t0, and inn 3.63 fF to the true line of bit 0 and
+3.86 fF to t0. A move of bit 0 therefore kicks the top plates by about
+4.7 mV differential, which the cal switches take away with a time constant
+of about 5 ns. The cal testbench moved the trial word 5 ns before the
+comparator clock, so each bit-0 trial was decided against part of that
+kick. In the CI run of commit 04d632e the testbench's search ended on an
+even word in 74 of its 80 runs (38 of 40 at 1.62 V), the calibrated offsets
+at 1.62 V lay between -1.11 and -0.01 LSB, and the model, whose search reads
+thresholds taken at a settled word, ended up to three words away, so
+model_agreement read 1.27 LSB at ss, -40 C (sample 8) against its 1 LSB.
+
+The controller moves the word at a rising edge and the comparator decides
+at the next falling edge, half a clock period (35.7 ns) later, about six of
+those time constants, so about 10 uV of the kick is left in the converter.
+The search steps of the cal testbench and of the model bench's own
+transistor search now start on their trial word, as the converter sees it.
+The coupling stays in the drawing; moving the trim lines away from the
+input lines is left to the next layout of the comparator.

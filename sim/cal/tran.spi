@@ -65,7 +65,11 @@ xdrvn vss  vss  vss  vss  vss  vss  vss  vss  vss
 * ------------------------------------------------------------------------------
 * Trim word
 * ------------------------------------------------------------------------------
-* Each bit moves from the previous trial word to the new one at tword.
+* Each bit moves from the previous trial word to the new one at tword. A
+* search step starts on its trial word instead, because the controller sets
+* the word half a clock period ahead of the decision, about six time
+* constants of the cal switches, while 5 ns leaves on the plates the kick of
+* the trim lines that run beside the inputs.
 vt5   tw5  0    pwl(0 {vdd} {tword} {vdd} {tword+tedge} {vdd})
 vt4   tw4  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
 vt3   tw3  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
@@ -147,6 +151,7 @@ while phase lt 3
     if phase eq 1
       let bit   = 2^(5 - step)
       let word  = code + bit
+      let prev  = word
       let vtest = 0
       alter vcen dc = $&vhigh
       alter @vsen[pwl] = [ 0 0 $&topen 0 $&topen_end 0 ]
