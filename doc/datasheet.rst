@@ -564,7 +564,7 @@ Records too long for CI are taken outside it by ``make model-long``, which runs 
 ff and at ss, 1.62 V, 85 C without mismatch, then model/long.py on each run's block figures: a noisy ramp
 of 2^16 conversions over +-1.05 V (64 a code, with comparator noise and kT/C, read from its code histogram)
 and a spectrum of 2^16 conversions of the 1.80 Vpp tone on bin 32603 (497.5 kHz). The results of that
-command on commit a471988's benches are given below.
+command on the design of commit 04d632e (bootstrapped sample switch, redrawn comparator) are given below.
 
 .. list-table::
    :header-rows: 1
@@ -576,28 +576,28 @@ command on commit a471988's benches are given below.
      - ss, 1.62 V, 85 C
      - ff, 1.98 V, 85 C
    * - ENOB, 2^16-point spectrum
-     - 9.50 bit
-     - 8.21 bit
-     - 9.37 bit
-     - 9.53 bit
+     - 9.66 bit
+     - 9.72 bit
+     - 9.62 bit
+     - 9.54 bit
    * - Largest DNL, noisy ramp histogram
-     - 0.17 LSB
+     - 0.22 LSB
      - 0.18 LSB
-     - 0.20 LSB
-     - 0.25 LSB
+     - 0.22 LSB
+     - 0.24 LSB
    * - Largest INL, noisy ramp histogram
      - 0.15 LSB
      - 0.14 LSB
-     - 0.17 LSB
-     - 0.23 LSB
+     - 0.20 LSB
+     - 0.21 LSB
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
 
-The histogram's DNL holds the spread of 64 noisy conversions a code, which the noise-free transfer of CI
-(0.014 to 0.016 LSB without mismatch at the same runs) does not.
+The histogram's DNL holds the spread of 64 noisy conversions a code, which the noise-free transfer of the
+same runs (0.013 LSB without mismatch) does not.
 
 7 Yield of the mismatch runs
 ============================

@@ -69,7 +69,7 @@ xdrvn vss  vss  vss  vss  vss  vss  vss  vss  vss
 * search step starts on its trial word instead, because the controller sets
 * the word half a clock period ahead of the decision, about six time
 * constants of the cal switches, while 5 ns leaves on the plates the kick of
-* the trim lines that run beside the inputs.
+* any trim line that couples to the inputs.
 vt5   tw5  0    pwl(0 {vdd} {tword} {vdd} {tword+tedge} {vdd})
 vt4   tw4  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
 vt3   tw3  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
