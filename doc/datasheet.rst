@@ -8,7 +8,7 @@ PAMSAC datasheet
 PAMSAC is a 10-bit, 1 MS/s differential successive-approximation ADC for one baseband channel (I or Q)
 of a low-IF receiver, on SKY130 at 1.62 to 1.98 V and -40 to 85 C. The 1.8 Vpp differential input is
 sampled on the top plates of two binary-weighted arrays of 1024 cap_mim_m3_1 half units each, through
-LVT transmission gates whose nfet gates are bootstrapped. A dynamic NMOS-input preamplifier and a StrongARM latch take ten decisions, and
+LVT transmission gates. A dynamic NMOS-input preamplifier and a StrongARM latch take ten decisions, and
 inverters supplied from the 0.9 V reference move the bottom plates. Every capacitor of the array is split
 in two halves, one reset at VREF and one at ground, so the top plates keep their common mode through the
 conversion and the comparator decides at the common mode at which it was trimmed.
@@ -20,13 +20,6 @@ tracking, their bottom plates follow their own side's input through a small tran
 the sample they return to VREF. They hold no charge at the sampling instant, so the input is taken on the
 total less their capacitance, which covers the parasitic at every corner and restores the full scale.
 Their return is purely differential, because their reset level equals the input common mode.
-
-Each sample switch is a 24 um LVT nfet beside a 1 um LVT pfet. The nfet's gate is driven by a booster of
-its own: a 20 by 20 um MIM capacitor is charged to the supply while the switch is open, and placed between
-the input and the gate while it tracks, so the gate stays about 0.9 vdd above the input over the whole
-swing. The capacitor charges whenever the sample line is low, through reset and calibration too, so the
-first conversion after CAL_DONE tracks like every other. Every device of the switch and its booster is
-held to the supply plus 0.1 V between any two terminals (row switch_stress).
 
 At every reset release the controller ties both top plates to VREF and binary-searches a 6-bit trim word,
 deciding each bit by a majority of five comparisons. The word switches MOS capacitors onto one preamplifier
@@ -564,7 +557,7 @@ Records too long for CI are taken outside it by ``make model-long``, which runs 
 ff and at ss, 1.62 V, 85 C without mismatch, then model/long.py on each run's block figures: a noisy ramp
 of 2^16 conversions over +-1.05 V (64 a code, with comparator noise and kT/C, read from its code histogram)
 and a spectrum of 2^16 conversions of the 1.80 Vpp tone on bin 32603 (497.5 kHz). The results of that
-command on the design of commit 04d632e (bootstrapped sample switch, redrawn comparator) are given below.
+command on commit a471988's benches are given below.
 
 .. list-table::
    :header-rows: 1
@@ -576,28 +569,28 @@ command on the design of commit 04d632e (bootstrapped sample switch, redrawn com
      - ss, 1.62 V, 85 C
      - ff, 1.98 V, 85 C
    * - ENOB, 2^16-point spectrum
-     - 9.66 bit
-     - 9.72 bit
-     - 9.62 bit
-     - 9.54 bit
+     - 9.50 bit
+     - 8.21 bit
+     - 9.37 bit
+     - 9.53 bit
    * - Largest DNL, noisy ramp histogram
-     - 0.22 LSB
+     - 0.17 LSB
      - 0.18 LSB
-     - 0.22 LSB
-     - 0.24 LSB
+     - 0.20 LSB
+     - 0.25 LSB
    * - Largest INL, noisy ramp histogram
      - 0.15 LSB
      - 0.14 LSB
-     - 0.20 LSB
-     - 0.21 LSB
+     - 0.17 LSB
+     - 0.23 LSB
    * - Missing codes
      - 0
      - 0
      - 0
      - 0
 
-The histogram's DNL holds the spread of 64 noisy conversions a code, which the noise-free transfer of the
-same runs (0.013 LSB without mismatch) does not.
+The histogram's DNL holds the spread of 64 noisy conversions a code, which the noise-free transfer of CI
+(0.014 to 0.016 LSB without mismatch at the same runs) does not.
 
 7 Yield of the mismatch runs
 ============================

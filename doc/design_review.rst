@@ -191,76 +191,3 @@ table below keeps each finding, with the fix and the row or run that covers it.
      - The fault dac_bits_swapped retypes the array and is caught by the model's largest DNL at tt; the
        monotonic row reads the model's noise-free static transfer, and the bench says so.
      - faults check on model_dnl; monotonic row
-
-4 Findings on the third landing and the plan beyond the specification
-=====================================================================
-
-The third landing was run whole and one whole-converter run at tt was plotted, and the plan's steps beyond
-the specification were then read against the built design. The table below keeps each finding, with the
-fix and the row or run that covers it.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 30 22
-
-   * - No.
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - K1
-     - At ss, 1.62 V, -40 C the transmission gate gave 1.76 mV rms of sampled-error harmonics on the
-       full-scale tone, and the model's ENOB there was 8.13 to 8.28 bits. At 85 C it gave 0.417 mV.
-     - serious
-     - The nfet's gate is bootstrapped (cell bootstrap, a 20 by 20 um MIM capacitor charged to vdd while
-       the switch is open), the gate shrinks to a 24 um nfet and a 1 um pfet.
-     - track_harmonics and track_gain at ss, 85 C, track_harmonics_cold and track_gain_cold at ss,
-       -40 C; enob_cold, now binding at 9.0 bits
-   * - K2
-     - The drawn comparator resolved 0.9 mV in 9.77 ns at ss, 1.62 V, -40 C against 5.78 ns on its
-       schematic, because met2 trunks ran over most of its 94 um length and the extraction held 573 fF of
-       wiring.
-     - serious
-     - Each net runs only as far as its pins, the latch clock and output inverters sit in the latch rows
-       and the trim drivers in rows of their own; 456 fF of wiring, the latch clock from 36 to 17 fF.
-     - comparator_resolve_margin (at most 7 ns) beside comparator_resolve at ss; decision_delay of the
-       comparator's own configuration
-   * - K3
-     - At ss, 1.5 V, -40 C the latch left up to four comparisons of a calibration run undecided through
-       the whole high phase, and one run of 40 exceeded the cal bench's bound of three.
-     - serious (stretch row)
-     - The latch's cross-coupled pfets are LVT devices of 1 by 0.35 um, so the cross-coupled pair's
-       thresholds add to about 1.1 V instead of 1.43 V and keep about 0.4 V of overdrive at its trip point.
-     - offset_calibrated_1v5 on 40 of 40 runs; cal_undecided_1v5 and cal_decision_1v5 on the same runs
-   * - K4
-     - CI took 59 minutes on 8 cores, and a model run took 113 to 248 CPU-seconds a sample against 60 s
-       planned.
-     - moderate
-     - The model bench brackets each threshold search from the larger bits' prediction and ends each
-       comparison once the latch holds, and its block runs use KLU. A model run takes about 70 to 80
-       CPU-seconds a sample, still above the 60 s aimed at.
-     - CI wall time and the slowest converter and model runs in the README
-   * - N2
-     - A booster's fall is only about 1.4 times faster at ff than at ss, while the kit's delay cells are
-       about 2.5 times faster, so a chain sized at ss could open the range gates before the switch is off
-       at ff.
-     - serious
-     - The release stack turns the boosted nfet off 0.18 to 0.31 ns after the enable's fall, from the same
-       edge through one inverter, well inside the chain's delay. The range gates are still timed from the
-       buffered enable, because a port from the booster would change every deck that holds the switch.
-     - break_before_make_gate and break_before_make_drive at tt, ss and ff, at both input extremes;
-       the track bench at sf and fs (doc/crossings.rst)
-   * - N5
-     - The range halves' pull-up drains follow the input to 1.35 V over their n-well on VREF, 0.45 V of
-       forward bias, against the rule of 0.3 V.
-     - minor
-     - Named as the exception in the junction row, with its current (13 nA a side at ss, 85 C); every
-       device of the switches and boosters is held to 0.3 V.
-     - switch_junction and switch_stress at tt, ss and ff
-   * - N6
-     - The trim unit is at its least width and its step at 1.17 of 1.32 mV, so xp and xn cannot lose more
-       than about a fifth of their capacitance.
-     - minor
-     - The routing took 6 fF off xp and xn and raised the step to 1.33 mV, so the preamplifier's input
-       pair was widened from 4 to 5 um, whose lower overdrive brings the step back to 1.23 mV.
-     - trim_step at ss, 85 C; trim_range at ss, -40 C

@@ -20,9 +20,6 @@ from matplotlib.path import Path  # noqa: E402
 
 import tables  # noqa: E402
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "sim"))
-import measure  # noqa: E402
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 LINE = re.compile(r"^# input\s+(-?[\d.]+) LSB\s+code\s+(\d+)$")
@@ -229,55 +226,12 @@ def model_spectrum(spec, output):
     plt.close(figure)
 
 
-def first_conversion(spec, output):
-    """Booster and top plate around the first conversion after CAL_DONE, tt, first converter run."""
-    raw = spec / "adc" / "tt" / "run0" / "adc.raw"
-    names = ["v(cal_done)", "v(done)", "v(xdut.sample)", "v(xdut.xsamplep.gate)",
-             "v(xdut.xsamplep.xboost.top)", "v(xdut.xsamplep.xboost.bottom)", "v(xdut.topp)", "v(xdut.topn)"]
-    try:
-        time, waves = measure.read_raw(raw, names)
-    except measure.MeasureError as error:
-        raise SystemExit(f"figures.py: {error}") from None
-    calibrated = np.flatnonzero(waves["v(cal_done)"] > 0.9)
-    if calibrated.size == 0:
-        raise SystemExit(f"{raw}: CAL_DONE never rises")
-    start = time[calibrated[0]]
-    done = np.flatnonzero((waves["v(done)"] > 0.9) & (time > start))
-    if done.size == 0:
-        raise SystemExit(f"{raw}: no DONE after CAL_DONE")
-    stop = time[done[0]] + 0.1e-6
-    window = (time > start - 0.3e-6) & (time < stop)
-    microseconds = 1e6 * time[window]
-
-    figure, (logic, booster, plates) = plt.subplots(3, 1, figsize=(7, 6.4), dpi=DPI, sharex=True)
-    for name, label in (("v(cal_done)", "CAL_DONE"), ("v(xdut.sample)", "sample"), ("v(done)", "DONE")):
-        logic.plot(microseconds, waves[name][window], label=label)
-    logic.set_ylabel("V")
-    logic.legend(loc="upper left", fontsize=8)
-    logic.set_title("First conversion after CAL_DONE, tt, whole converter, transistors", fontsize=9)
-    for name, label in (("v(xdut.xsamplep.xboost.top)", "booster top"),
-                        ("v(xdut.xsamplep.gate)", "boosted gate"),
-                        ("v(xdut.xsamplep.xboost.bottom)", "booster bottom")):
-        booster.plot(microseconds, waves[name][window], label=label)
-    booster.set_ylabel("V, P side")
-    booster.legend(loc="upper left", fontsize=8)
-    plates.plot(microseconds, waves["v(xdut.topp)"][window], label="top plate P")
-    plates.plot(microseconds, waves["v(xdut.topn)"][window], label="top plate N")
-    plates.set_ylabel("V")
-    plates.set_xlabel("us")
-    plates.legend(loc="upper left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
-
-
 # plots drawn from the run's spec folder
 RUN_PLOTS = (
     ("dc_error.png",        dc_error),
     ("offset_trim.png",     offset_trim),
     ("model_linearity.png", model_linearity),
     ("model_spectrum.png",  model_spectrum),
-    ("first_conversion.png", first_conversion),
 )
 
 
