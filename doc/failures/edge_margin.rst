@@ -42,8 +42,9 @@ lies about 2 mV from the threshold with the plates held by the cal
 switches, in that sample. The model takes its thresholds through the
 sample switches only and has no term for that difference, which the
 switches' mismatched turn-off charge is the first suspect of. The
-converter's own calibration sees the same difference. The design was
-therefore returned to the transmission gate. The next attempt must let the
+converter's own calibration sees the same difference. The same run read
+a trim range of 19.94 mV at ss, -40 C, against the project's 20 mV. The
+design was therefore returned to the transmission gate. The next attempt must let the
 model measure the threshold with the plates held, beside the one through
 the sample switches, or make the two agree.
 
@@ -67,5 +68,7 @@ was taken back as well.
 Bracketed threshold searches (57 comparisons a run instead of 82), each
 comparison stopped once the latch holds, and KLU brought a model run from
 113 to 248 CPU-seconds a sample to about 80 s on the booster's design. The
-changes were not carried over, because they were verified on two samples
-only, and a near tie moved the transistors' search by one word at tt.
+changes were not carried over. They were verified on two samples only, a
+near tie moved the transistors' search by one word at tt, and in the CI run
+of commit 283eaa2 ten model runs at ss, -40 C stopped on an ngspice error
+("indexing a scalar (outp)") where the early stop fired at once.
