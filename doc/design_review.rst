@@ -191,3 +191,65 @@ table below keeps each finding, with the fix and the row or run that covers it.
      - The fault dac_bits_swapped retypes the array and is caught by the model's largest DNL at tt; the
        monotonic row reads the model's noise-free static transfer, and the bench says so.
      - faults check on model_dnl; monotonic row
+
+4 Findings on the third landing and the plan beyond the specification
+=====================================================================
+
+The third landing was run whole, and the plan's steps beyond the specification were read against it. The
+table below keeps each finding. None is fixed in the design yet; the attempts and why they were taken back
+are in the design failure note on the margin at the temperature and supply edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At ss, 1.62 V, -40 C the transmission gate gives 1.76 mV rms of sampled-error harmonics on the
+       full-scale tone and the model's ENOB there is 8.13 to 8.28 bits; at 85 C it gives 0.417 mV.
+     - serious
+     - Open. A bootstrapped nfet gate met 0.123 and 0.024 mV, but with it the model's calibration
+       disagreed with the transistors' by up to 1.80 LSB, so it was taken back.
+     - track_harmonics at ss, 85 C (listed in signoff/pending); enob_cold (stretch)
+   * - K2
+     - The drawn comparator resolves 0.9 mV in 9.77 ns at ss, 1.62 V, -40 C against 5.78 ns on its
+       schematic, because met2 trunks run over most of its length (573 fF of wiring).
+     - serious
+     - Open. A redraw routed to pins only resolved in 5.01 ns and was taken back with the booster.
+     - comparator_resolve at ss (12 ns)
+   * - K3
+     - At ss, 1.5 V, -40 C the latch leaves up to four comparisons of a calibration run undecided, and
+       one run of 40 exceeds the cal bench's bound of three.
+     - serious (stretch row)
+     - Open. LVT cross-coupled pfets left none undecided in 40 runs on the redraw, taken back with it.
+     - offset_calibrated_1v5 (stretch)
+   * - K4
+     - CI takes 59 minutes on 8 cores, and a model run 113 to 248 CPU-seconds a sample against 60 s.
+     - moderate
+     - Open. Bracketed searches with an early stop reached about 80 s, but the early stop failed on ten
+       runs at ss, -40 C.
+     - CI wall time in the README
+   * - N2
+     - A booster's fall is only about 1.4 times faster at ff than at ss while the kit's delay cells are
+       about 2.5 times faster, so break-before-make can invert at ff.
+     - serious
+     - Comes with the booster; on the attempt the margins were at least 0.68 ns at tt, ss and ff and
+       1.12 ns at sf and fs.
+     - the track bench's margins, printed at every corner
+   * - N5
+     - The range halves' pull-up drains follow the input to 1.35 V over their n-well on VREF, 0.45 V of
+       forward bias.
+     - minor
+     - Comes with the booster's junction row, named there as the exception (13 nA a side at ss, 85 C).
+     - none yet
+   * - N6
+     - The trim unit is at its least width and its step at 1.17 of 1.32 mV, so xp and xn cannot lose
+       more than about a fifth of their capacitance.
+     - minor
+     - The redraw widened the input pair to 5 um to hold the step, whose gate charge is the first
+       suspect of its calibration shift.
+     - trim_step at ss, 85 C

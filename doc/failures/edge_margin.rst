@@ -6,8 +6,8 @@ Margin at the temperature and supply edges
 
 The transmission gate gives 1.76 mV rms of sampled-error harmonics at ss,
 1.62 V, -40 C, where the model's ENOB is 8.13 to 8.28 bits. A booster of
-the nfet's gate was built and run (commits 89ae522 to 283eaa2 on the
-branch margin-attempt): a 20 by 20 um cap_mim_m3_1 charged to vdd while the
+the nfet's gate was built and run (commits 89ae522 to 283eaa2, taken back
+by commit bcbc5a9): a 20 by 20 um cap_mim_m3_1 charged to vdd while the
 switch is open, a lift pfet and a charge pfet with their n-well on the
 capacitor's top plate, and a release stack of three nfets, so that no
 device holds more than vdd + 0.1 V. The gate became a 24 um LVT nfet beside
@@ -44,9 +44,9 @@ sample switches only and has no term for that difference, which the
 switches' mismatched turn-off charge is the first suspect of. The
 converter's own calibration sees the same difference. The same run read
 a trim range of 19.94 mV at ss, -40 C, against the project's 20 mV. The
-design was therefore returned to the transmission gate. The next attempt must let the
-model measure the threshold with the plates held, beside the one through
-the sample switches, or make the two agree.
+design was therefore returned to the transmission gate. The next attempt
+must let the model measure the threshold with the plates held, beside the
+one through the sample switches, or make the two agree.
 
 3 Comparator redraw
 -------------------
