@@ -7,7 +7,7 @@ VENV       := build/venv
 VPY        := $(VENV)/bin/python
 CONFIG     := signoff/pamsac.toml
 
-.PHONY: all venv logic generated layout test check typical slow fast crossings model-long signoff clean
+.PHONY: all venv logic generated layout test check typical slow fast crossings model-long temperature signoff clean
 
 all: logic generated layout
 
@@ -69,6 +69,11 @@ model-long: all venv
 	signoff sim $(CONFIG) model --corner tt,ss,ff --samples 0 --out build/model_long
 	signoff sim $(CONFIG) model --corner ss --at temp=85 --samples 0 --out build/model_long_hot
 	$(VPY) model/long.py build/model_long/spec/model/* build/model_long_hot/spec/model/*
+
+# the slow corner at 27 C, between the two temperatures that CI runs, for
+# the datasheet's sampled error and ENOB against temperature
+temperature: all venv
+	signoff sim $(CONFIG) track model --corner ss --at temp=27 --out build/temperature
 
 signoff: check
 	signoff run $(CONFIG)

@@ -16,8 +16,8 @@ xm2   ap   xp   tail vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29
 xm3   an   xn   tail vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ small gate load on the preamp
 
 * cross-coupled pair
-xm4   yp   yn   ap   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xm5   yn   yp   an   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xm4   yp   yn   ap   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ low threshold keeps gain at the trip point at 1.5 V, cold
+xm5   yn   yp   an   vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ low threshold keeps gain at the trip point at 1.5 V, cold
 xm6   yp   yn   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 xm7   yn   yp   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 

@@ -8,8 +8,8 @@
 .subckt preamp inp inn clk xp xn vdd vss
 
 * input pair
-xm1   xp   inp  tail vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sigma(Vos) near 4 mV
-xm2   xn   inn  tail vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sigma(Vos) near 4 mV
+xm1   xp   inp  tail vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ sigma(Vos) near 3.6 mV; less overdrive keeps the trim step
+xm2   xn   inn  tail vss  sky130_fd_pr__nfet_01v8 w=5    l=0.5  ad=1.45  as=1.45  pd=10.58 ps=10.58  $ sigma(Vos) near 3.6 mV; less overdrive keeps the trim step
 
 * tail switch
 xm3   tail clk  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ a switch, wide so the pair sets the current

@@ -1,17 +1,20 @@
 * ==============================================================================
-* sample_switch.spice  LVT transmission gate onto the DAC top plate
+* sample_switch.spice  Bootstrapped LVT transmission gate onto the DAC top plate
 * ==============================================================================
 .subckt sample_switch in out en vdd vss
 
 * enable complement
-xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ enb edge as fast as the buffered en
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the booster's release
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ enb edge as fast as the buffered en
+
+* nfet gate booster
+xboost in gate en enb vdd vss bootstrap
 
 * transmission gate
-xswn in en out vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ carries below 1 V; twice as wide gained 0.04 mV
-xswp in enb out vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ carries above 1 V; wider only adds charge
+xswn in gate out vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ tracks the step to 0.01 LSB with a third less junction than 32 um
+xswp in enb  out vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58    $ the nfet carries the whole swing; 4 um read more harmonics
 
 * estimated wire loads
-cwire_en en vss 5f
+cwire_en  en  vss 8f
 cwire_enb enb vss 4f
 .ends sample_switch

@@ -104,6 +104,16 @@ def transistors(leaves):
     return [parameters for model, parameters in leaves if "fet_" in model]
 
 
+def capacitors_of(leaves):
+    return [parameters for model, parameters in leaves if "cap_mim" in model]
+
+
+def capacitor_footprint(parameters):
+    """MIM capacitor with its capm.3 enclosure and half the capm.2b spacing around."""
+    margin = 2 * PLATE_ENCLOSURE + PLATE_SPACE
+    return (float(parameters["w"]) + margin) * (float(parameters["l"]) + margin)
+
+
 def capacitor_units(leaves):
     units = [parameters for model, parameters in leaves if "cap_mim" in model]
     sizes = {(float(p["w"]), float(p["l"])) for p in units}
@@ -212,14 +222,21 @@ def rows(build):
 
     # switches and drivers
     for block, label in TRANSISTOR_BLOCKS:
-        devices = transistors(flatten(block, circuits)) * counts[block]
+        leaves = flatten(block, circuits)
+        devices = transistors(leaves) * counts[block]
+        capacitors = capacitors_of(leaves) * counts[block]
         footprint = sum(device_footprint(p) for p in devices)
-        table.append((f"{label}, {counts[block]} of them", f"{len(devices)} transistors",
-                      footprint * overhead, "estimate"))
+        plates = sum(capacitor_footprint(p) for p in capacitors)
+        content = f"{len(devices)} transistors"
+        if capacitors:
+            content += f" and {len(capacitors)} cap_mim_m3_1"
+        table.append((f"{label}, {counts[block]} of them", content, footprint * overhead + plates, "estimate"))
     notes.append(f"A transistor's footprint is (W/n + 2 x {ENDCAP} + {DIFF_SPACE}) x "
                  f"(n L + (n + 1) x {SOURCE_DRAIN} + {DIFF_SPACE}) um2, with n = ceil(W / {FINGER_WIDTH:g} um) "
                  f"fingers, the poly.8 endcap, a contacted source or drain of {SOURCE_DRAIN} um and the "
-                 f"difftap.3 spacing, and each transistor block is its footprint times {overhead:.1f}.")
+                 f"difftap.3 spacing, and each transistor block is its footprint times {overhead:.1f}. "
+                 f"A block's MIM capacitors (the boosters' own) add their plates with the capm.3 enclosure "
+                 f"and the capm.2b spacing.")
 
     # kit cells outside the controller
     flow = flow_areas(work)

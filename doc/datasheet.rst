@@ -8,7 +8,7 @@ PAMSAC datasheet
 PAMSAC is a 10-bit, 1 MS/s differential successive-approximation ADC for one baseband channel (I or Q)
 of a low-IF receiver, on SKY130 at 1.62 to 1.98 V and -40 to 85 C. The 1.8 Vpp differential input is
 sampled on the top plates of two binary-weighted arrays of 1024 cap_mim_m3_1 half units each, through
-LVT transmission gates. A dynamic NMOS-input preamplifier and a StrongARM latch take ten decisions, and
+LVT transmission gates whose nfet gates are bootstrapped. A dynamic NMOS-input preamplifier and a StrongARM latch take ten decisions, and
 inverters supplied from the 0.9 V reference move the bottom plates. Every capacitor of the array is split
 in two halves, one reset at VREF and one at ground, so the top plates keep their common mode through the
 conversion and the comparator decides at the common mode at which it was trimmed.
@@ -20,6 +20,13 @@ tracking, their bottom plates follow their own side's input through a small tran
 the sample they return to VREF. They hold no charge at the sampling instant, so the input is taken on the
 total less their capacitance, which covers the parasitic at every corner and restores the full scale.
 Their return is purely differential, because their reset level equals the input common mode.
+
+Each sample switch is a 24 um LVT nfet beside a 1 um LVT pfet. The nfet's gate is driven by a booster of
+its own: a 20 by 20 um MIM capacitor is charged to the supply while the switch is open, and placed between
+the input and the gate while it tracks, so the gate stays about 0.9 vdd above the input over the whole
+swing. The capacitor charges whenever the sample line is low, through reset and calibration too, so the
+first conversion after CAL_DONE tracks like every other. Every device of the switch and its booster is
+held to the supply plus 0.1 V between any two terminals (row switch_stress).
 
 At every reset release the controller ties both top plates to VREF and binary-searches a 6-bit trim word,
 deciding each bit by a majority of five comparisons. The word switches MOS capacitors onto one preamplifier

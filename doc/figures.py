@@ -169,8 +169,8 @@ def comparator_layout(gds, output):
     axis.set_aspect("equal")
     axis.set_xlabel("um")
     axis.set_yticks([])
-    axis.set_title("Comparator and trim array, a quarter turn clockwise: trim array, preamplifier, "
-                   "latch n and p rows from the left", fontsize=9)
+    axis.set_title("Comparator and trim array, a quarter turn clockwise: p drivers, trim array with n drivers, "
+                   "preamplifier, latch n and p rows from the left", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -28,6 +28,7 @@ LAYERS = {
     "met2":   (69, 20),
     "nsdm":   (93, 44),
     "psdm":   (94, 20),
+    "lvtn":   (125, 44),
     "m1text": (68, 5),
     "m2text": (69, 5),
 }
@@ -60,15 +61,16 @@ RING_METAL   = 0.32
 RING_PITCH   = 0.50
 RING_MARGIN  = 0.60     # ring to rows and trunks
 WELL         = 0.18
+LVT_MARGIN   = 0.25     # lvtn past the diffusion; two lvt islands side by side share one lvtn
 N_TO_P       = 0.70     # ptap ring to ntap ring
 
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
 # An island is one diffusion: width, length, source and drain nets left to
-# right, gate nets left to right. Rows are listed bottom up, each block inside
-# its own guard ring, and every row is mirror symmetric about x = 0 with p and
-# n names exchanged.
+# right, gate nets left to right, and optionally "lvt". Rows are listed bottom
+# up, each block inside its own guard ring, and every row is mirror symmetric
+# about x = 0 with p and n names exchanged.
 UNIT_W, UNIT_L = 0.42, 0.18
 
 
@@ -79,9 +81,9 @@ def units(line, gate, count):
 def mirrored(left, swap):
     """The right half of a row: the left half reversed and renamed."""
     right = []
-    for width, length, columns, gates in reversed(left):
+    for width, length, columns, gates, *flavour in reversed(left):
         right.append((width, length, [swap(net) for net in reversed(columns)],
-                      [swap(net) for net in reversed(gates)]))
+                      [swap(net) for net in reversed(gates)], *flavour))
     return right
 
 
@@ -123,33 +125,44 @@ DRIVER_P = [(2.0, 0.15, ["c5", "vdd", "c4"], ["t5", "t4"]),
 
 # Preamp input pair, fingers A A B B B B A A. The end dummies have gate, source
 # and drain on the tail, so LVS drops them as shorted devices.
-PAIR = [(1.0, 0.5,                                                                  # 4/0.5 as four fingers
+PAIR = [(1.25, 0.5,                                                                 # 5/0.5 as four fingers
          ["tail", "tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail", "tail"],
          ["tail", "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", "tail"])]
 PAIR_TAIL = [(1.0, 0.15, ["vss", "tail", "vss"], ["clk", "clk"])]                   # tail switch, 2 um as two fingers
 
-# Latch and SR latch, the trim drivers at both ends of the latch rows so that
-# the trim lines end next to their units.
-LATCH_OUT_N = symmetric([(0.5, 0.15, ["clkb", "vss"], ["clk"]),                      # latch clock inverter
-                         (0.42, 0.15, ["sp", "vss"], ["yp"])],
-                        [(0.84, 0.15, ["outp", "mp", "vss", "mn", "outn"], ["sp", "outn", "outp", "sn"])])
-LATCH_N = symmetric(DRIVER_N + [(0.42, 0.15, ["ap", "vss", "yp"], ["clkb", "clkb"])],  # reset
+# Latch and SR latch. The trim drivers sit in rows of their own either side of
+# the trim units, so that no trim line runs past the latch. The latch clock
+# inverter and the output inverters share the two rows of the latch core, so
+# that yp, yn and clkb stay within those rows. The latch input pair sits at
+# both ends of the core, clear of the centre, so that xp and xn share a track
+# level and meet the same neighbours.
+DRIVER_N_ROW = symmetric(DRIVER_N)
+DRIVER_P_ROW = symmetric(DRIVER_P)
+LATCH_OUT_N = symmetric([], [(0.84, 0.15, ["outp", "mp", "vss", "mn", "outn"], ["sp", "outn", "outp", "sn"])])
+LATCH_N = symmetric([(0.5, 0.15, ["clkb", "vss"], ["clk"]),                           # latch clock inverter
+                     (0.42, 0.15, ["sp", "vss"], ["yp"]),                             # output inverter
+                     (0.42, 0.15, ["ap", "vss", "yp"], ["clkb", "clkb"])],            # reset
                     [(0.5, 0.15, ["yp", "vss", "yn"], ["yn", "yp"])])
-LATCH_P = symmetric(DRIVER_P + [(0.84, 0.15, ["xp", "vdd"], ["clk"]),                 # precharge
-                                (1.0, 0.15, ["vdd", "latch_tail"], ["clkb"])],
-                    [(1.0, 0.15, ["yp", "ap", "latch_tail", "an", "yn"], ["yn", "xp", "xn", "yp"])])
-LATCH_OUT_P = symmetric([(1.0, 0.15, ["clkb", "vdd"], ["clk"]),                      # latch clock inverter
-                         (0.84, 0.15, ["outp", "vdd", "outp"], ["sp", "outn"])],
-                        [(0.84, 0.15, ["sp", "vdd", "sn"], ["yp", "yn"])])
+LATCH_P = symmetric([(1.0, 0.15, ["clkb", "vdd"], ["clk"]),                           # latch clock inverter
+                     (0.84, 0.15, ["sp", "vdd"], ["yp"]),                             # output inverter
+                     (0.84, 0.15, ["xp", "vdd"], ["clk"]),                            # precharge
+                     (1.0, 0.15, ["vdd", "latch_tail"], ["clkb"])],
+                    [(1.0, 0.15, ["latch_tail", "ap"], ["xp"]),
+                     (1.0, 0.35, ["ap", "yp"], ["yn"], "lvt"),                        # cross-coupled, low threshold
+                     (1.0, 0.35, ["yn", "an"], ["yp"], "lvt"),
+                     (1.0, 0.15, ["an", "latch_tail"], ["xn"])])
+LATCH_OUT_P = symmetric([(0.84, 0.15, ["outp", "vdd", "outp"], ["sp", "outn"])])
 
 BLOCKS = [
-    ("n", TRIM_ROWS),
+    ("p", [DRIVER_P_ROW]),
+    ("n", TRIM_ROWS + [DRIVER_N_ROW]),
     ("n", [PAIR, PAIR_TAIL]),
     ("n", [LATCH_OUT_N, LATCH_N]),
     ("p", [LATCH_P, LATCH_OUT_P]),
 ]
 
 PORTS = ["inp", "inn", "clk", "t5", "t4", "t3", "t2", "t1", "t0", "outp", "outn"]
+LOWER_PORTS = ["inp", "inn", "t5", "t4", "t3", "t2", "t1", "t0"]                   # the others leave at the top
 PROBES = ["xp", "xn", "sp", "sn"]
 SIGNAL_PATH = ["xp", "yp", "ap", "sp", "clk", "clkb", "tail", "outp"]
 SUPPLY = {"n": "vss", "p": "vdd"}
@@ -185,7 +198,7 @@ class Terminal:
 
 def row_width(islands):
     total = 0.0
-    for _, length, columns, _ in islands:
+    for _, length, columns, _, *_ in islands:
         total += 2 * END_DIFF + (len(columns) - 2) * INNER_DIFF + (len(columns) - 1) * length
     return total + ISLAND_GAP * (len(islands) - 1)
 
@@ -205,7 +218,7 @@ def draw_row(drawing, kind, islands, y0):
     terminals = []
     pads = []
 
-    for width, length, columns, gates in islands:
+    for width, length, columns, gates, *flavour in islands:
         left = x
         pad_w = max(length, CUT + 2 * PAD_X)
         pitch = length + INNER_DIFF
@@ -223,6 +236,8 @@ def draw_row(drawing, kind, islands, y0):
                 column_x.append(x + GATE_SPACE + CUT / 2)
                 x += END_DIFF if last else INNER_DIFF
         drawing.box("diff", left, y0, x, y0 + width)
+        if "lvt" in flavour:
+            drawing.box("lvtn", left - LVT_MARGIN, y0 - LVT_MARGIN, x + LVT_MARGIN, y0 + width + LVT_MARGIN)
         cuts_y = contacts(y0 + 0.06, y0 + width - 0.06)
         for net, cx in zip(columns, column_x):
             for cy in cuts_y:
@@ -304,7 +319,9 @@ def build():
             rows.append({"block": block, "kind": kind, "islands": islands})
     half = max(row_width(row["islands"]) for row in rows) / 2
 
-    # nets that leave their channel get a trunk, ports run to the nearer edge
+    # nets that leave their channel get a trunk, inputs and trim bits run to the
+    # bottom edge and the clock and outputs to the top, so outputs never pass
+    # the inputs
     where = {}
     for number, row in enumerate(rows):
         terminals, _, _ = draw_row(Measure(), row["kind"], row["islands"], 0.0)
@@ -318,7 +335,7 @@ def build():
             continue
         low, high = min(used), max(used)
         if net in PORTS:
-            span[net] = (-1, high) if low < top_channel - high else (low, top_channel)
+            span[net] = (-1, high) if net in LOWER_PORTS else (low, top_channel)
         elif high > low or net in PROBES:
             span[net] = (low, high)
 
@@ -441,8 +458,17 @@ def build():
     # guard rings and wells
     for kind, bottom, ring_top in rings:
         draw_ring(drawing, kind, -outer, bottom, outer, ring_top)
-    wells = [(b, t) for k, b, t in rings if k == "p"]
-    drawing.box("nwell", -outer - WELL, min(w[0] for w in wells) - WELL, outer + WELL, max(w[1] for w in wells) + WELL)
+    for kind, bottom, ring_top in rings:
+        if kind == "p":
+            drawing.box("nwell", -outer - WELL, bottom - WELL, outer + WELL, ring_top + WELL)
+
+    # vdd straps joining the two p rings, on their outer sides
+    p_rings = [(b, t) for k, b, t in rings if k == "p"]
+    for x in (-outer + RING_TAP / 2, outer - RING_TAP / 2):
+        drawing.box("met2", x - RING_METAL / 2, p_rings[0][0], x + RING_METAL / 2, p_rings[-1][1])
+        for bottom, ring_top in p_rings:
+            for y in contacts(bottom + RING_TAP, ring_top - RING_TAP, 1.0):
+                drawing.square("via", x, y, VIA)
     for supply, kind in (("vss", "n"), ("vdd", "p")):
         bottom = min(b for k, b, t in rings if k == kind)
         drawing.text("m1text", supply, 0.0, bottom + RING_TAP / 2)

@@ -11,6 +11,7 @@ import subprocess
 import sys
 
 import numpy as np
+from scipy.signal import periodogram
 
 
 TRACK_HOLD        = 100e-9          # held value read this long after the sample opens
@@ -257,10 +258,7 @@ def sinad_db(record, signal_bin):
     size = record.size
     if size < 8 or not 0 < signal_bin < size // 2:
         raise MeasureError(f"bin {signal_bin} of a {size}-point record is no tone")
-    # one-sided power, the Nyquist bin of an even record counted once
-    power = 2 * np.abs(np.fft.rfft(record - np.mean(record))) ** 2
-    if size % 2 == 0:
-        power[-1] /= 2
+    _, power = periodogram(record, window="boxcar", detrend="constant", scaling="spectrum")
     signal = power[signal_bin]
     rest = np.sum(power[1:]) - signal
     if signal <= 0 or rest <= 0:

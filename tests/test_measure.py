@@ -57,6 +57,20 @@ def test_sinad_of_half_amplitude():
     assert measure.sinad_db(record, TONE_BIN) < full - 5.0
 
 
+@pytest.mark.parametrize("points, error_cycles, error_power", [
+    (POINTS, POINTS // 2, 1e-4),
+    (POINTS, 5, 0.5e-4),
+    (POINTS + 1, 5, 0.5e-4),
+])
+def test_sinad_counts_each_error_bin_once(points, error_cycles, error_power):
+    # A unit tone has power 1/2 and an error of 0.01 has 0.5e-4, except at the
+    # Nyquist frequency of an even record, where it has 1e-4.
+    n = np.arange(points)
+    error = 0.01 * np.cos(2 * np.pi * error_cycles * n / points)
+    record = 3.0 + np.sin(2 * np.pi * 101 * n / points) + error
+    assert measure.sinad_db(record, 101) == pytest.approx(10 * np.log10(0.5 / error_power), abs=1e-6)
+
+
 def test_sinad_needs_the_tone_bin():
     with pytest.raises(measure.MeasureError):
         measure.sinad_db(quantised_sine(), POINTS // 2)
@@ -232,7 +246,8 @@ def test_settle_in_lsb_of_the_corner(tmp_path, capsys, monkeypatch):
 def cal_log(pre, post_offset, above, below):
     return ("Error: measure  tset  when(WHEN) : out of interval\n"
             f"offset_pre = {pre!r}\noffset_post = {post_offset!r}\n"
-            f"delay_above = {above!r}\ndelay_below = {below!r}\ntrim_code = 41\n")
+            f"delay_above = {above!r}\ndelay_below = {below!r}\ndecide_max = 1.32e-08\n"
+            "trim_code = 41\nundecided = 1\n")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -243,7 +258,14 @@ def test_cal_offsets_in_lsb_and_slower_side(order, tmp_path, capsys, monkeypatch
     status, printed = post("cal", cal_log(-4.9 * lsb, 0.52 * lsb, above, below), tmp_path, capsys)
     assert status == 0
     assert printed == {"offset_pretrim_lsb": pytest.approx(-4.9), "offset_lsb": pytest.approx(0.52),
-                       "resolve_ns": pytest.approx(9.7)}
+                       "resolve_ns": pytest.approx(9.7), "undecided": 1, "decision_ns": pytest.approx(13.2)}
+
+
+def test_cal_needs_the_search_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VREF", "0.9")
+    text = cal_log(0.0, 0.0, 1e-9, 1e-9)
+    assert post("cal", text.replace("undecided = 1\n", ""), tmp_path, capsys)[0] == 1
+    assert post("cal", text.replace("decide_max", "decide"), tmp_path, capsys)[0] == 1
 
 
 def test_cal_fails_on_an_unexpected_error(tmp_path, capsys, monkeypatch):

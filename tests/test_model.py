@@ -2,6 +2,7 @@
 # test_model.py  Converter model and its bench's measurement code
 # ==============================================================================
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -166,15 +167,93 @@ def offset_log(values):
 def test_offset_log_gives_each_trim_step():
     values = {"offset_w32": 2e-3, "offset_w33": 3.1e-3, "offset_w34": 4.4e-3, "offset_w36": 6.8e-3,
               "offset_w40": 11.6e-3, "offset_w48": 21.2e-3, "offset_w0": -36e-3, "trim_code": 26,
-              "offset_trimmed": -0.3e-3, "undecided": 0, "runs": 82}
+              "offset_trimmed": -0.3e-3, "undecided": 0, "widened": 0, "runs": 57}
     found, steps = bench.offset_figures(offset_log(values))
     assert steps == pytest.approx([1.1e-3, 2.4e-3, 4.8e-3, 9.6e-3, 19.2e-3, 38e-3])
     assert found["offset_trimmed"] == pytest.approx(-0.3e-3)
 
 
+TOY_COMPARATOR = """* toy comparator with the cal bench's sources and nodes
+.param vdd = 1.8
+.param offset = {offset}
+.param s0 = {s0} s1 = {s1} s2 = {s2} s3 = {s3} s4 = {s4} s5 = {s5}
+vsp  inp 0 0.9
+vsn  inn 0 0.9
+vcen cen 0 0
+vsen sen 0 pwl(0 0 3n 0 4n 0)
+vt5  t5 0 pwl(0 1.8 1n 1.8 2n 1.8)
+vt4  t4 0 pwl(0 0 1n 0 2n 0)
+vt3  t3 0 pwl(0 0 1n 0 2n 0)
+vt2  t2 0 pwl(0 0 1n 0 2n 0)
+vt1  t1 0 pwl(0 0 1n 0 2n 0)
+vt0  t0 0 pwl(0 0 1n 0 2n 0)
+vclk clk 0 pwl(0 0 6n 0 7n 1.8)
+vdip dip 0 pwl(0 0 6.3n 0 6.4n {dip} 6.8n {dip} 6.9n 0)
+xdut inp inn clk t5 t4 t3 t2 t1 t0 dip outp toy
+.subckt toy inp inn clk t5 t4 t3 t2 t1 t0 dip outp
+bth  th 0 v = offset + s0*v(t0)/vdd + s1*v(t1)/vdd + s2*v(t2)/vdd + s3*v(t3)/vdd + s4*v(t4)/vdd
++              + s5*(v(t5)/vdd - 1)
+bon  on 0 v = 0.5*(1 + tanh((v(clk) - vdd/2)/0.05))*0.5*(1 + tanh((v(inp) - v(inn) - v(th))/1e-9))
+boff off 0 v = 0.5*(1 + tanh((v(clk) - vdd/2)/0.05))*0.5*(1 - tanh((v(inp) - v(inn) - v(th))/1e-9))
+bsp  sp 0 v = vdd*(1 - v(on))*(1 - v(dip))
+bsn  sn 0 v = vdd*(1 - v(off))*(1 - v(dip))
+bout out 0 v = vdd*v(on)
+rout out outp 1k
+cout outp 0 1p
+.ends toy
+.ic v(outp)=0
+.csparam half      = 0.9
+.csparam vhigh     = 1.8
+.csparam vcm       = 0.9
+.csparam tword     = 1n
+.csparam tword_end = 2n
+.csparam topen     = 3n
+.csparam topen_end = 4n
+.csparam tstop     = 21n
+.csparam tlong     = 41.7n
+.include {meas}
+.end
+"""
+
+
+@pytest.mark.parametrize("offset_word32, steps, dip, widened", [
+    (4.6e-3, [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3], 0, False),
+    (4.6e-3, [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3], 1, False),
+    (30e-3, [0.8e-3, 3e-3, 4.4e-3, 8.6e-3, 17e-3, 8e-3], 0, True),
+])
+def test_offset_search_finds_each_threshold(tmp_path, offset_word32, steps, dip, widened):
+    # The dip pulls both latch sides low while the clock rises and before the
+    # output moves, so every run stops early and must be repeated whole. The
+    # third comparator lies outside every first bracket: beyond 24 mV at word
+    # 32, bit 5 under 10 mV, and bits 4, 1 and 0 far from half the next.
+    values = {f"s{bit}": step for bit, step in enumerate(steps)}
+    deck = TOY_COMPARATOR.format(offset=offset_word32, dip=dip, meas=bench.HERE / "offset.meas", **values)
+    found, measured = bench.offset_figures(measure.run_ngspice(tmp_path, "offset", deck))
+    blocks = array()
+    blocks.offset_word32 = offset_word32
+    blocks.trim_step = np.array(steps)
+    for word in (32, *bench.TRIAL_WORDS, 0):
+        assert found[f"offset_w{word}"] == pytest.approx(blocks.offset(word), abs=30e-6)
+    assert measured == pytest.approx(steps, abs=60e-6)
+    code = converter.calibrate(blocks, np.random.default_rng(0), noisy=False)
+    assert found["trim_code"] == code
+    assert found["offset_trimmed"] == pytest.approx(blocks.offset(code), abs=30e-6)
+    assert found["undecided"] == 0
+    assert (found["widened"] > 0) == widened
+    assert (found["runs"] > 57) == widened
+
+
 def test_offset_log_missing_a_word_fails():
     with pytest.raises(measure.MeasureError):
         bench.offset_figures(offset_log({"offset_w32": 2e-3, "trim_code": 26}))
+
+
+@pytest.mark.parametrize("garble", ["widened = 0\n", "runs = 57\n"])
+def test_offset_log_without_its_counts_fails(garble):
+    values = {f"offset_w{word}": 1e-3 for word in (32, 33, 34, 36, 40, 48, 0)}
+    values.update({"trim_code": 26, "offset_trimmed": -0.3e-3, "undecided": 0, "widened": 0, "runs": 57})
+    with pytest.raises(measure.MeasureError):
+        bench.offset_figures(offset_log(values).replace(garble, ""))
 
 
 def test_every_half_has_its_own_slot():
@@ -197,6 +276,16 @@ def test_tone_phase_puts_the_tone_on_a_sine(start):
     phasor, _, _ = measure.fit_sine(instants, tone, frequency)
     phase = bench.tone_phase(phasor, instants, frequency)
     assert np.max(np.abs(0.9 * np.sin(phase) - tone)) < 1e-9
+
+
+def test_timed_keeps_the_cpu_of_its_own_run():
+    cpu = {}
+    busy = [sys.executable, "-c", "sum(range(3 * 10 ** 7))"]
+    result = bench.timed(cpu, "busy", subprocess.run, busy)
+    bench.timed(cpu, "idle", subprocess.run, [sys.executable, "-c", "pass"])
+    assert result.returncode == 0
+    assert cpu["busy"] > 0.2
+    assert cpu["idle"] < cpu["busy"] / 2
 
 
 def test_missing_dac_raw_fails(tmp_path):

@@ -77,6 +77,20 @@ def bench(gain=0.0, third=0.0, fifth=0.0, offset=0.0, tracking=0.0, swap=False, 
     return time, waves
 
 
+def with_switch_nodes(time, waves, boost=SUPPLY):
+    """Adds the nodes of the test switch netlist, its gate boosted by boost while tracking."""
+    waves = dict(waves)
+    enable = waves["v(en)"]
+    waves["v(vdd)"] = np.full_like(time, SUPPLY)
+    for side, source in (("p", "v(srcp)"), ("n", "v(srcn)")):
+        switch = f"xsw{side}"
+        waves[f"v(in{side})"] = waves[source]
+        waves[f"v({switch}.enb)"] = SUPPLY - enable
+        waves[f"v({switch}.gate)"] = waves[source] + boost * enable / SUPPLY
+        waves[f"v({switch}.xboost.top)"] = waves[source] + boost
+    return waves
+
+
 def write_raw(path, time, waves):
     """Binary raw file in the layout ngspice writes."""
     names = list(waves)
@@ -205,13 +219,18 @@ def test_enable_stuck():
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
-def run_files(raw, deck=CASES / "track_run.sp", log=CASES / "track_run.log"):
-    return ["--raw", str(raw), "--deck", str(deck), "--log", str(log)]
+def run_files(raw, deck=CASES / "track_run.sp", log=CASES / "track_run.log", cells=CASES / "track_cells.spice"):
+    return ["--raw", str(raw), "--deck", str(deck), "--log", str(log), "--cells", str(cells)]
+
+
+def write_bench(path, **errors):
+    time, waves = bench(**errors)
+    write_raw(path, time, with_switch_nodes(time, waves))
 
 
 def test_raw_round_trip(tmp_path, capsys):
     path = tmp_path / "track.raw"
-    write_raw(path, *bench(gain=0.01, third=0.3e-3))
+    write_bench(path, gain=0.01, third=0.3e-3)
     assert tran.main(run_files(path)) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_error_pct"]) == pytest.approx(1.0, abs=0.01)
@@ -219,6 +238,8 @@ def test_raw_round_trip(tmp_path, capsys):
     assert float(printed["sample_off_ns"]) == pytest.approx(1.13)
     assert float(printed["gate_margin_ns"]) == pytest.approx(-0.25)
     assert float(printed["release_margin_ns"]) == pytest.approx(2.5)
+    assert float(printed["stress_v"]) == pytest.approx(0.0, abs=0.005)
+    assert float(printed["junction_v"]) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_missing_raw(tmp_path):
@@ -233,7 +254,7 @@ def test_missing_parameter(tmp_path):
     deck = tmp_path / "run.sp"
     deck.write_text(".param tone_vpp = 1.6\n")
     path = tmp_path / "track.raw"
-    write_raw(path, *bench())
+    write_bench(path)
     assert tran.main(run_files(path, deck=deck)) == 1
 
 
@@ -244,5 +265,61 @@ def test_timing_log_missing_or_doubled(tmp_path, cut):
     log = tmp_path / "run.log"
     log.write_text("\n".join(lines) + "\n")
     path = tmp_path / "track.raw"
-    write_raw(path, *bench())
+    write_bench(path)
     assert tran.main(run_files(path, log=log)) == 1
+
+
+# ------------------------------------------------------------------------------
+# Device voltages
+# ------------------------------------------------------------------------------
+def switch_devices():
+    cells = tran.subcircuits((CASES / "track_cells.spice").read_text())
+    return [device for name, nets in tran.SWITCHES.items()
+            for device in tran.transistors(cells, tran.SWITCH_CELL, name, nets)]
+
+
+def test_devices_flattened():
+    devices = {name: nodes for name, _, nodes in switch_devices()}
+    assert sorted(devices) == ["xswn.xboost.xlift", "xswn.xinvn", "xswn.xswn",
+                               "xswp.xboost.xlift", "xswp.xinvn", "xswp.xswn"]
+    assert devices["xswp.xswn"] == ["v(inp)", "v(xswp.gate)", "v(topp)", None]
+    assert devices["xswn.xboost.xlift"] == ["v(xswn.gate)", "v(inn)", "v(xswn.xboost.top)",
+                                            "v(xswn.xboost.top)"]
+
+
+@pytest.mark.parametrize("boost, stress", [(SUPPLY, 0.0), (SUPPLY + 0.25, 0.25)])
+def test_stress_known(boost, stress):
+    time, waves = bench()
+    figures = tran.device_voltages(switch_devices(), with_switch_nodes(time, waves, boost), SUPPLY)
+    assert figures["stress_v"] == pytest.approx(stress, abs=0.005)
+
+
+def test_junction_known():
+    time, waves = bench()
+    waves = with_switch_nodes(time, waves)
+    waves["v(xswp.enb)"] = waves["v(xswp.enb)"].copy()
+    waves["v(xswp.enb)"][len(time) // 2] = -0.2
+    assert tran.device_voltages(switch_devices(), waves, SUPPLY)["junction_v"] == pytest.approx(0.2, abs=1e-6)
+    waves["v(xswp.xboost.top)"] = waves["v(xswp.xboost.top)"] - 0.4
+    assert tran.device_voltages(switch_devices(), waves, SUPPLY)["junction_v"] > 0.3
+
+
+def test_stress_trace_missing():
+    time, waves = bench()
+    waves = with_switch_nodes(time, waves)
+    del waves["v(xswn.xboost.top)"]
+    with pytest.raises(measure.MeasureError):
+        tran.device_voltages(switch_devices(), waves, SUPPLY)
+
+
+@pytest.mark.parametrize("text", ["", ".subckt sample_switch in out en vdd vss\nxr in out rnone\n.ends\n",
+                                  ".subckt sample_switch in out en vdd vss\nxm in en out sky130_fd_pr__nfet_01v8\n.ends\n"])
+def test_switch_netlist_garbled(text):
+    with pytest.raises(measure.MeasureError):
+        tran.transistors(tran.subcircuits(text), tran.SWITCH_CELL, "xswp", tran.SWITCHES["xswp"])
+
+
+def test_missing_cells(tmp_path):
+    path = tmp_path / "track.raw"
+    write_bench(path)
+    assert tran.main(run_files(path, cells=tmp_path / "none.spice")) == 1

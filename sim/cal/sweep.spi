@@ -37,6 +37,10 @@ rcen  censrc cen {rclk}
 
 xswp  inp  topp sen  vdd  vss  sample_switch
 xswn  inn  topn sen  vdd  vss  sample_switch
+
+* A run that starts tracking from the operating point leaves the boosters'
+* capacitors floating, so each starts charged to vdd as after a hold.
+.ic v(xswp.xboost.top)={vcm+vdd} v(xswn.xboost.top)={vcm+vdd}
 xcalp topp vref cen  vdd  vss  cal_switch
 xcaln topn vref cen  vdd  vss  cal_switch
 

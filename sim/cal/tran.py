@@ -17,14 +17,18 @@ MAY_FAIL = ["tset", "tout"]        # resolution measures that an undecided latch
 # Trim search (tran.spi)
 # ------------------------------------------------------------------------------
 def search_figures(text, vref):
-    """Offsets before and after trim (LSB) and the slower resolution time (ns)."""
+    """Offsets before and after trim (LSB), the slower resolution time (ns), and
+    the undecided comparisons and slowest decision (ns) of the search."""
     printed = measure.log_figures(measure.without_failed_measures(text, MAY_FAIL),
-                                  ["offset_pre", "offset_post", "delay_above", "delay_below"])
+                                  ["offset_pre", "offset_post", "delay_above", "delay_below", "decide_max",
+                                   "undecided"])
     lsb = 2 * vref / 1024
     return {
         "offset_pretrim_lsb": printed["offset_pre"] / lsb,
         "offset_lsb":         printed["offset_post"] / lsb,
         "resolve_ns":         1e9 * max(printed["delay_above"], printed["delay_below"]),
+        "undecided":          printed["undecided"],
+        "decision_ns":        1e9 * printed["decide_max"],
     }
 
 

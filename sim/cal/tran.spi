@@ -37,6 +37,10 @@ rcen  censrc cen {rclk}
 
 xswp  inp  topp sen  vdd  vss  sample_switch
 xswn  inn  topn sen  vdd  vss  sample_switch
+
+* A run that starts tracking from the operating point leaves the boosters'
+* capacitors floating, so each starts charged to vdd as after a hold.
+.ic v(xswp.xboost.top)={vcm+vdd} v(xswn.xboost.top)={vcm+vdd}
 xcalp topp vref cen  vdd  vss  cal_switch
 xcaln topn vref cen  vdd  vss  cal_switch
 
@@ -61,7 +65,11 @@ xdrvn vss  vss  vss  vss  vss  vss  vss  vss  vss
 * ------------------------------------------------------------------------------
 * Trim word
 * ------------------------------------------------------------------------------
-* Each bit moves from the previous trial word to the new one at tword.
+* Each bit moves from the previous trial word to the new one at tword. A
+* search step starts on its trial word instead, because the controller sets
+* the word half a clock period ahead of the decision, about six time
+* constants of the cal switches, while 5 ns leaves on the plates the kick of
+* the trim lines that run beside the inputs.
 vt5   tw5  0    pwl(0 {vdd} {tword} {vdd} {tword+tedge} {vdd})
 vt4   tw4  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
 vt3   tw3  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
@@ -122,6 +130,7 @@ let offset_post = 0
 let phase       = 0
 let runs        = 0
 let undecided   = 0
+let decide_max  = 0
 while phase lt 3
   if phase eq 1
     let steps = 6
@@ -142,6 +151,7 @@ while phase lt 3
     if phase eq 1
       let bit   = 2^(5 - step)
       let word  = code + bit
+      let prev  = word
       let vtest = 0
       alter vcen dc = $&vhigh
       alter @vsen[pwl] = [ 0 0 $&topen 0 $&topen_end 0 ]
@@ -194,6 +204,20 @@ while phase lt 3
       end
     end
     let decision = vout gt half
+
+    * Decision time from the clock edge to the first latch output low, the
+    * whole run for a comparison left undecided. The first sample past each
+    * crossing is taken, so no measure can fail.
+    let lowest  = (v(xdut.sp) + v(xdut.sn) - abs(v(xdut.sp) - v(xdut.sn)))/2
+    let clk_sel = time + 1e3*(v(clk) lt half)
+    let set_sel = time + 1e3*(lowest gt half)
+    let decide  = vecmin(set_sel) - vecmin(clk_sel)
+    if vecmin(set_sel) gt 1
+      let decide = time[length(time) - 1] - vecmin(clk_sel)
+    end
+    if decide gt decide_max
+      let decide_max = decide
+    end
 
     if phase eq 1
       if decision eq 1

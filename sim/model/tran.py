@@ -106,7 +106,10 @@ def track_deck(header, netlist):
     lines = [line for line in lines if not re.match(r"^\.(tran|save|options)\b", line.lower())]
     lines = set_parameter(lines, "samples", TRACK_PHASES)
     lines = set_parameter(lines, "conversion_cycles", f"{{{TRACK_STRIDE}*fclk/({TRACK_PHASES}*tone_frequency)}}")
-    control = [".options reltol=1e-4 method=gear",
+
+    # Keep reltol at 1e-4 and the cap at 20 ns. With the booster, 2e-4 moves
+    # the harmonics by 0.013 mV at ss -40 C, and a 50 ns cap saves no time.
+    control = [".options reltol=1e-4 method=gear klu",
                ".tran 1n {stop} 0 20n",
                ".save v(topp) v(topn) v(en) v(srcp) v(srcn)",
                ".control", "run", "set filetype=binary",
@@ -157,7 +160,7 @@ def dac_figures(folder, fclk, tedge, charge=40e-15):
 
 def offset_figures(text):
     names = [f"offset_w{word}" for word in (32, *TRIAL_WORDS, 0)] + ["trim_code", "offset_trimmed",
-                                                                    "undecided", "runs"]
+                                                                    "undecided", "widened", "runs"]
     found = measure.log_figures(text, names)
     steps = np.array([found[f"offset_w{word}"] - found["offset_w32"] for word in TRIAL_WORDS]
                      + [found["offset_w32"] - found["offset_w0"]])
@@ -238,11 +241,12 @@ def main():
     tedge = float(os.environ["SIGNOFF_TEDGE"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    cpu = {}
     try:
-        measure.run_ngspice(folder, "dac", dac_deck(header, netlist))
-        offset_log = measure.run_ngspice(folder, "offset", offset_deck(header, netlist))
-        measure.run_ngspice(folder, "track", track_deck(header, netlist))
-        noise = noise_figure(folder / "noise")
+        timed(cpu, "dac", measure.run_ngspice, folder, "dac", dac_deck(header, netlist))
+        offset_log = timed(cpu, "offset", measure.run_ngspice, folder, "offset", offset_deck(header, netlist))
+        timed(cpu, "track", measure.run_ngspice, folder, "track", track_deck(header, netlist))
+        noise = timed(cpu, "noise", noise_figure, folder / "noise")
 
         step, left, capacitance = dac_figures(folder, fclk, tedge)
         transistor, trim_steps = offset_figures(offset_log)
@@ -285,8 +289,18 @@ def main():
           f"{records.RAMP_POINTS}-point ramp over +-{records.RAMP_SPAN} V")
     print(f"# ENOB on {records.TONE_POINTS} conversions of a {records.TONE_VPP} Vpp tone on bin "
           f"{records.TONE_BIN}, with comparator noise, kT/C and the track's sampled error")
+    cpu["python"] = time.process_time() - started
+    print("# CPU seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items()))
     measure.print_figures(figures)
     return 0
+
+
+def timed(cpu, name, run, *arguments):
+    """run(*arguments), with the CPU seconds of the processes that it ran kept in cpu[name]."""
+    before = children_cpu_seconds()
+    result = run(*arguments)
+    cpu[name] = children_cpu_seconds() - before
+    return result
 
 
 def children_cpu_seconds():

@@ -92,11 +92,15 @@ cw_bhn2   bhn2   0  1f
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.csparam track_end = {track_end}
+.csparam track_end  = {track_end}
+.csparam conversion = {conversion}
 .options reltol=1e-4 method=gear
 .tran 1n {stop} 0 20n
-.save v(topp) v(topn) v(en) v(srcp) v(srcn) v(vdd) v(range) v(xswp.enb) v(xrangep6.enb)
-+     v(uhp6) v(uhn6)
+.save v(topp) v(topn) v(en) v(srcp) v(srcn) v(inp) v(inn) v(vdd) v(range) v(xrangep6.enb) v(uhp6) v(uhn6)
+.save v(xswp.enb) v(xswp.gate) v(xswp.xboost.top) v(xswp.xboost.bottom) v(xswp.xboost.pass)
+.save v(xswp.xboost.hold) v(xswp.xboost.upper) v(xswp.xboost.lower)
+.save v(xswn.enb) v(xswn.gate) v(xswn.xboost.top) v(xswn.xboost.bottom) v(xswn.xboost.pass)
+.save v(xswn.xboost.hold) v(xswn.xboost.upper) v(xswn.xboost.lower)
 
 .include tran.meas
 .end

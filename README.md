@@ -2,7 +2,7 @@
 
 PAMSAC is a 10-bit, 1 MS/s differential SAR ADC for the I or Q baseband of a low-IF receiver, built on
 SKY130 at 1.8 V. The input is sampled on the top plates of a binary-weighted cap_mim_m3_1 array through
-CMOS transmission gates, ten decisions of a dynamic preamplifier and a StrongARM latch find the code, and
+CMOS transmission gates whose nfet gates are bootstrapped, ten decisions of a dynamic preamplifier and a StrongARM latch find the code, and
 inverters supplied from the reference move the bottom plates. At every reset release the controller
 shorts the comparator inputs to the reference and binary-searches a 6-bit word that switches MOS
 capacitance onto one preamplifier output or the other, trimming the comparator offset. That capacitive
@@ -106,6 +106,7 @@ The make targets are:
 | `make check` | builds everything from source (Python environment, controller netlist, comparator layout) and runs the pytest suite of the measurement code; `.ci/run` calls it, then `signoff run` on each configuration in signoff/ |
 | `make crossings` | runs the track bench at sf and fs and the converter at ss, 85 C, outside CI (doc/crossings.rst) |
 | `make model-long` | runs the model bench at tt, ss, ff and ss at 85 C without mismatch, then its 2^16-point ramp and spectrum (model/long.py), outside CI |
+| `make temperature` | runs the track and model benches at ss, 1.62 V, 27 C (20 mismatch samples for the model), the middle point of the datasheet's sampled error and ENOB against temperature, outside CI |
 
 The project needs the sign-off tool `signoff`, installed on the machine, which runs the benches at the
 typical, slow and fast corners with fixed-seed mismatch and holds each figure to the specification. Only
