@@ -7,7 +7,7 @@ VENV       := build/venv
 VPY        := $(VENV)/bin/python
 CONFIG     := signoff/pamsac.toml
 
-.PHONY: all venv logic generated layout test check typical slow fast crossings model-long temperature signoff clean
+.PHONY: all venv logic generated layout test check typical slow fast crossings model-long temperature model-accept cal-shifted signoff clean
 
 all: logic generated layout
 
@@ -74,6 +74,19 @@ model-long: all venv
 # the datasheet's sampled error and ENOB against temperature
 temperature: all venv
 	signoff sim $(CONFIG) track model --corner ss --at temp=27 --out build/temperature
+
+# the model bench's thresholds against a 10 ps reference of the same die,
+# three samples at each end of the slow corner
+model-accept: all venv
+	rm -rf build/model_accept
+	signoff sim $(CONFIG) model --corner ss --at temp=85 --samples 3 --out build/model_accept/hot
+	signoff sim $(CONFIG) model --corner ss --at temp=-40 --samples 3 --out build/model_accept/cold
+	$(VPY) sim/model/accept.py -j 6 build/model_accept/*/spec/model/*sample_*
+
+# the cal deck's trim words on the converter bench's +-10 mV shifted dies
+cal-shifted: all venv
+	signoff sim $(CONFIG) cal --corner tt --samples 0 --out build/cal_shifted
+	$(VPY) sim/cal/shifted.py build/cal_shifted/spec/cal/tt
 
 signoff: check
 	signoff run $(CONFIG)

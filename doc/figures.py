@@ -227,7 +227,50 @@ def model_spectrum(spec, output):
 
 
 # plots drawn from the run's spec folder
+FIRST_TRACES = ("v(cal_done)", "v(xdut.sample)", "v(srcp)", "v(xdut.topp)", "v(xdut.xsamplep.gate)",
+                "v(xdut.xsamplep.xboost.top)", "v(xdut.xsamplep.xboost.bottom)")
+
+
+def first_conversion(spec, output, before=0.4e-6, after=1.2e-6):
+    """Booster nodes of side P around CAL_DONE, whole converter at tt."""
+    sys.path.insert(0, str(ROOT / "sim"))
+    import measure
+
+    raw = spec / "adc" / "tt" / "run0" / "adc.raw"
+    try:
+        time, traces = measure.read_raw(raw, list(FIRST_TRACES))
+    except measure.MeasureError as error:
+        raise SystemExit(f"figures.py: {error}") from None
+    level = 0.5 * float(np.max(traces["v(cal_done)"]))
+    rises = np.flatnonzero((traces["v(cal_done)"][:-1] < level) & (traces["v(cal_done)"][1:] >= level))
+    if rises.size != 1:
+        raise SystemExit(f"{raw}: expected one rise of cal_done, found {rises.size}")
+    start = time[rises[0]]
+    shown = (time > start - before) & (time < start + after)
+    figure, (logic, analog) = plt.subplots(2, 1, figsize=(6.5, 4.6), dpi=DPI, sharex=True,
+                                           gridspec_kw={"height_ratios": [1, 3]})
+    micro = 1e6 * (time[shown] - start)
+    for name, label in (("v(cal_done)", "CAL_DONE"), ("v(xdut.sample)", "sample")):
+        logic.plot(micro, traces[name][shown], linewidth=0.9, label=label)
+    for name, label in (("v(xdut.xsamplep.gate)", "boosted gate"),
+                        ("v(xdut.xsamplep.xboost.top)", "booster top"),
+                        ("v(xdut.xsamplep.xboost.bottom)", "booster bottom"),
+                        ("v(srcp)", "input P"), ("v(xdut.topp)", "top plate P")):
+        analog.plot(micro, traces[name][shown], linewidth=0.9, label=label)
+    logic.set_ylabel("V")
+    logic.legend(fontsize=7, loc="center left")
+    logic.set_title("First conversion after calibration, whole converter, tt, run0")
+    analog.set_xlabel("time from CAL_DONE (us)")
+    analog.set_ylabel("V")
+    analog.legend(fontsize=7, ncol=3, loc="upper center")
+    analog.set_ylim(-0.2, 2.9)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 RUN_PLOTS = (
+    ("first_conversion.png", first_conversion),
     ("dc_error.png",        dc_error),
     ("offset_trim.png",     offset_trim),
     ("model_linearity.png", model_linearity),

@@ -224,3 +224,23 @@ def test_raw_without_a_trace_fails(run_ngspice):
     folder = run_ngspice(adc_records.deck("adc.raw"))
     with pytest.raises(measure.MeasureError):
         measure.read_raw(str(folder / "adc.raw"), ["v(not_there)"])
+
+
+# ------------------------------------------------------------------------------
+# Cal deck on the shifted dies
+# ------------------------------------------------------------------------------
+shifted = load_bench("cal", "shifted")
+
+
+def test_shift_goes_first_in_the_control_block():
+    deck = "* cal\nv1 a 0 1\n.control\nlet word = 32\n.endc\n.end\n"
+    lines = shifted.shifted_deck(deck, ["@m.xdut.xm1.msky130_fd_pr__nfet_01v8[delvto]"], 0.01).splitlines()
+    at = lines.index(".control")
+    assert lines[at + 1] == "let shifted = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[delvto] + 0.01"
+    assert lines[at + 2] == "alter @m.xdut.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&shifted"
+    assert lines[at + 3] == "let word = 32"
+
+
+def test_shift_without_a_control_block_fails():
+    with pytest.raises(shifted.measure.MeasureError):
+        shifted.shifted_deck("* cal\nv1 a 0 1\n.end\n", ["@m.xdut.xm1[delvto]"], 0.01)

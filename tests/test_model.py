@@ -188,7 +188,7 @@ vt2  t2 0 pwl(0 0 1n 0 2n 0)
 vt1  t1 0 pwl(0 0 1n 0 2n 0)
 vt0  t0 0 pwl(0 0 1n 0 2n 0)
 vclk clk 0 pwl(0 0 6n 0 7n 1.8)
-vdip dip 0 pwl(0 0 6.3n 0 6.4n {dip} 6.8n {dip} 6.9n 0)
+vdip dip 0 pwl({dip})
 xdut inp inn clk t5 t4 t3 t2 t1 t0 dip outp toy
 .subckt toy inp inn clk t5 t4 t3 t2 t1 t0 dip outp
 bth  th 0 v = offset + s0*v(t0)/vdd + s1*v(t1)/vdd + s2*v(t2)/vdd + s3*v(t3)/vdd + s4*v(t4)/vdd
@@ -209,6 +209,7 @@ cout outp 0 1p
 .csparam tword_end = 2n
 .csparam topen     = 3n
 .csparam topen_end = 4n
+.csparam tfire     = 6n
 .csparam tstop     = 21n
 .csparam tlong     = 41.7n
 .include {meas}
@@ -216,16 +217,23 @@ cout outp 0 1p
 """
 
 
+NO_DIP           = "0 0"
+DIP_AFTER_CLOCK  = "0 0 6.3n 0 6.4n 1 6.8n 1 6.9n 0"
+DIP_AT_START     = "0 1 0.5n 1 0.6n 0"
+
+
 @pytest.mark.parametrize("offset_word32, steps, dip, widened", [
-    (4.6e-3, [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3], 0, False),
-    (4.6e-3, [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3], 1, False),
-    (30e-3, [0.8e-3, 3e-3, 4.4e-3, 8.6e-3, 17e-3, 8e-3], 0, True),
+    (4.6e-3, [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3], NO_DIP, False),
+    (4.6e-3, [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3], DIP_AFTER_CLOCK, False),
+    (4.6e-3, [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3], DIP_AT_START, False),
+    (30e-3, [0.8e-3, 3e-3, 4.4e-3, 8.6e-3, 17e-3, 8e-3], NO_DIP, True),
 ])
 def test_offset_search_finds_each_threshold(tmp_path, offset_word32, steps, dip, widened):
-    # The dip pulls both latch sides low while the clock rises and before the
-    # output moves, so every run stops early and must be repeated whole. The
-    # third comparator lies outside every first bracket: beyond 24 mV at word
-    # 32, bit 5 under 10 mV, and bits 4, 1 and 0 far from half the next.
+    # A dip after the clock edge pulls both latch sides low before the output
+    # moves, and one from the start fires the stop at the first point, so every run
+    # stops early and must be repeated whole. The fourth comparator lies
+    # outside every first bracket: beyond 24 mV at word 32, bit 5 under
+    # 10 mV, and bits 4, 1 and 0 far from half the next.
     values = {f"s{bit}": step for bit, step in enumerate(steps)}
     deck = TOY_COMPARATOR.format(offset=offset_word32, dip=dip, meas=bench.HERE / "offset.meas", **values)
     found, measured = bench.offset_figures(measure.run_ngspice(tmp_path, "offset", deck))
@@ -300,3 +308,38 @@ def test_circuit_lines_stop_at_the_measures(tmp_path):
     deck.write_text("title\nv1 a 0 1\n")
     with pytest.raises(bench.BenchError):
         bench.circuit_lines(deck)
+
+
+# ------------------------------------------------------------------------------
+# Acceptance of the offset run against a fine-step reference
+# ------------------------------------------------------------------------------
+accept = load_bench("model", "accept")
+
+
+def test_reference_has_no_stops_and_a_fine_step():
+    text = accept.reference_measures((bench.HERE / "offset.meas").read_text())
+    words = [line.split() for line in text.splitlines()]
+    assert not any(line[:2] == ["stop", "when"] for line in words)
+    assert not any(line[:1] == [".options"] for line in words)
+    assert ["let", "tmax", "=", "10e-12"] in words
+    assert ["compose", "trial_steps", "values", "13", "13", "10", "9", "8", "7", "7"] in words
+    assert ["let", "residual_steps", "=", "8"] in words
+
+
+def test_reference_without_a_step_line_fails():
+    with pytest.raises(measure.MeasureError):
+        accept.reference_measures("let tmax = 100e-12\n")
+
+
+def test_reference_finds_the_toy_thresholds(tmp_path):
+    steps = [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3]
+    (tmp_path / "reference.meas").write_text(
+        accept.reference_measures((bench.HERE / "offset.meas").read_text()))
+    values = {f"s{bit}": step for bit, step in enumerate(steps)}
+    deck = TOY_COMPARATOR.format(offset=4.6e-3, dip=DIP_AT_START, meas=tmp_path / "reference.meas", **values)
+    found = accept.thresholds(measure.run_ngspice(tmp_path, "reference", deck))
+    blocks = array()
+    blocks.offset_word32 = 4.6e-3
+    blocks.trim_step = np.array(steps)
+    for word in accept.WORDS:
+        assert found[f"offset_w{word}"] == pytest.approx(blocks.offset(word), abs=8e-6)

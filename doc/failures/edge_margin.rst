@@ -1,74 +1,78 @@
 Margin at the temperature and supply edges
 ==========================================
 
-1 Bootstrapped sample switch
-----------------------------
+1 Attempt and take-back
+-----------------------
 
-The transmission gate gives 1.76 mV rms of sampled-error harmonics at ss,
-1.62 V, -40 C, where the model's ENOB is 8.13 to 8.28 bits. A booster of
-the nfet's gate was built and run (commits 89ae522 to 283eaa2, taken back
-by commit bcbc5a9): a 20 by 20 um cap_mim_m3_1 charged to vdd while the
-switch is open, a lift pfet and a charge pfet with their n-well on the
-capacitor's top plate, and a release stack of three nfets, so that no
-device holds more than vdd + 0.1 V. The gate became a 24 um LVT nfet beside
-a 1 um LVT pfet. On the schematic it gave the figures below in the CI run of
-commit 04d632e and in `signoff sim signoff/pamsac.toml track` runs at the
-named corners. The ENOB row is the model's, from the CI run of commit
-283eaa2.
+The first attempt at the margin built a bootstrapped sample switch
+(sections 7 to 11 of the note on the sample switch), a comparator routed
+only as far as its pins with a low-threshold cross-coupled pair in its
+latch (sections 5 to 7 of the note on the comparator's layout, and the note
+on latch regeneration at 1.5 V) and a faster model bench (sections 2 and 3
+of the note on the model bench), in commits 89ae522 to f955805. On
+transistors it met its own figures: sampled-error harmonics of 0.024 mV at
+ss, 1.62 V, 85 C and 0.123 mV at -40 C (schematic), resolution of 0.9 mV in
+5.01 ns at ss, -40 C (extracted comparator) and no undecided comparison at
+1.5 V in 40 of 40 cal runs.
 
-=============================  ============  ============  ==========
-Figure                         ss, -40 C     ss, 85 C      ff, 85 C
-=============================  ============  ============  ==========
-Sampled-error harmonics        0.123 mV      0.024 mV      0.017 mV
-Gain error                     -0.018 %      -0.024 %      -0.027 %
-Largest device voltage - vdd   0.053 V       0.049 V       0.060 V
-Largest junction bias          0.146 V       0.157 V       0.238 V
-Break-before-make margins      1.62 ns       1.52 ns       0.68 ns
-Model ENOB, worst of 20        9.67 bit      9.59 bit      -
-=============================  ============  ============  ==========
+In the CI run of commit 04d632e (booster and redraw) model_agreement read
+1.27 LSB at ss, -40 C, sample 8, from the kick of the trim lines that run
+beside the inputs (section 7 of the note on the comparator's layout, fixed
+in commit f955805), and 1.24 LSB at ss, 85 C, sample 16. With the redraw
+taken back (commit 283eaa2, booster on the comparator of the third landing)
+the same sample read 1.80 LSB. The row had been met on the landed design, so
+the design was returned to it in commit bcbc5a9. The take-back put the miss
+down to a threshold with the top plates held by the cal switches lying about
+2 mV from the threshold through the sample switches.
 
-2 Why it is not in the design
------------------------------
+2 Cause: the model bench's step
+-------------------------------
 
-With the booster, the model bench's model_agreement row read 1.80 LSB at
-ss, 85 C, sample 16, against its 1 LSB, in the CI run of commit 283eaa2
-(the comparator of the third landing). The comparator's thresholds through
-the sample switches cross zero between trim words 29 and 30 in that sample,
-and the model's search ends on 28, while the transistors' search, whose
-comparisons are taken with the cal switches holding the top plates, ends
-on 31, where the offset through the sample switches is +1.13 LSB. The
-threshold with the plates sampled through the boosted switches therefore
-lies about 2 mV from the threshold with the plates held by the cal
-switches, in that sample. The model takes its thresholds through the
-sample switches only and has no term for that difference, which the
-switches' mismatched turn-off charge is the first suspect of. The
-converter's own calibration sees the same difference. The same run read
-a trim range of 19.94 mV at ss, -40 C, against the project's 20 mV. The
-design was therefore returned to the transmission gate. The next attempt
-must let the model measure the threshold with the plates held, beside the
-one through the sample switches, or make the two agree.
+The miss came from the model bench, which the same attempt had changed. Its
+offset run capped the transient step at 250 ps, and read every threshold of
+sample 16 at ss, 1.62 V, 85 C about 1.65 mV high (0.94 LSB) against the cal
+bench's 100 ps, so the model calibrated on thresholds that the transistors
+never saw. With only that cap set to 100 ps, the model bench of commit
+283eaa2 met model_agreement over the 20 samples at ss, 85 C (0.01 to 0.71
+LSB), and held, floating and sampled top plates gave the same threshold
+within -0.16 to +0.45 LSB (design review, section 7, findings M1 and M2).
+The design was not at fault. The take-back read one row without rerunning
+its sample on the bench of the last green landing, which would have shown
+the bench as the cause.
 
-3 Comparator redraw
--------------------
+3 Restoration
+-------------
 
-A redraw of the comparator routed each net only as far as its pins,
-cutting its wiring from 573 to 456 fF, and resolved 0.9 mV at ss, 1.62 V,
--40 C in 5.01 ns against 9.77 ns. Its latch's cross-coupled pfets, made LVT
-devices of 1 by 0.35 um, lowered the pair's threshold sum at -40 C from
-about 1.43 to 1.1 V and left no comparison undecided at 1.5 V in 40 of 40
-cal runs. With its 5 um input pair (widened to hold the trim step at
-1.23 mV) the model's calibration disagreed by 1.24 LSB at ss, 85 C, and the
-redraw put the inputs beside the trim lines of bit 0, about 8 fF of
-coupling, which kicked the plates by 4.7 mV at each move of that bit. It
-was taken back as well.
+The design and benches of commit f955805 were restored whole, and the
+model bench was finished as follows (note on the model bench, sections 4
+to 7):
 
-4 Model bench run time
-----------------------
+- every threshold search caps its step at 100 ps, and the offset run takes
+  reltol 1e-4, which holds its thresholds to a 10 ps reference of the same
+  die;
+- a comparison whose early stop fires before the clock edge, or leaves three
+  points or fewer, runs again over the whole high phase without stops;
+- `make model-accept` compares the offset run's thresholds with that
+  reference on three samples at each end of the slow corner.
 
-Bracketed threshold searches (57 comparisons a run instead of 82), each
-comparison stopped once the latch holds, and KLU brought a model run from
-113 to 248 CPU-seconds a sample to about 80 s on the booster's design. The
-changes were not carried over. They were verified on two samples only, a
-near tie moved the transistors' search by one word at tt, and in the CI run
-of commit 283eaa2 ten model runs at ss, -40 C stopped on an ngspice error
-("indexing a scalar (outp)") where the early stop fired at once.
+4 Converter calibration against the cal deck
+--------------------------------------------
+
+The converter bench runs the controller's own five-vote search at a 2 ns
+step, with reltol 1e-4, on two dies whose preamplifier inp device is shifted
+by +10 and -10 mV. The cal deck, at its 100 ps step and with the same shifts
+(`make cal-shifted`, sim/cal/shifted.py), was set beside it at tt. The
+table below gives both trim words (extracted comparator, schematic switches
+and arrays).
+
+=============  ====================  ===========================
+Shift          Converter bench       Cal deck
+=============  ====================  ===========================
++10 mV         22                    22 (-0.45 mV at the word)
+-10 mV         38                    38 (-1.29 mV at the word)
+=============  ====================  ===========================
+
+The converter words come from `signoff sim signoff/pamsac.toml adc --corner
+tt` on the restored design (run0 and run1, read from their raw files). The
+-1.29 mV left at word 38 is the search's one-sided residual (design review,
+finding M5), and it is the 0.98 LSB offset of the -10 mV run.

@@ -218,6 +218,8 @@ def main():
     except (measure.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"adc bench failed: {error}", file=sys.stderr)
         return 1
+    for folder, result, (_, offset) in zip(folders, results, RUNS):
+        print(f"# {folder.name}: inp shifted {1e3 * offset:+.0f} mV, trim word {result[0]['trim_code']:.0f}")
     for code, x in sorted(zip(codes, inputs), key=lambda pair: pair[1]):
         print(f"# input {x:9.2f} LSB  code {code:4d}")
     measure.print_figures(figures)

@@ -107,6 +107,7 @@ cln   outn vss  20f
 .csparam tword_end  = {tword+tedge}
 .csparam topen      = {topen}
 .csparam topen_end  = {topen+tedge}
+.csparam tfire      = {tfire}
 .csparam tstop      = {tfire+15n}
 .csparam tlong      = {tfire+0.5/fclk}
 
