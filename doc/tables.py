@@ -244,11 +244,12 @@ def results_table(table_md, specs):
     by_about = {spec.get("about"): spec for spec in specs.values()}
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        # an escaped bar inside a cell stays escaped, as reStructuredText needs it too
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise TableError(f"{table_md}: row with {len(cells)} cells: {line}")
         about, limit, worst, unit, where, _, _, status = cells
-        spec = by_about.get(about)
+        spec = by_about.get(about.replace(r"\|", "|"))
         if spec is None:
             raise TableError(f"{table_md}: no row of the configuration reads '{about}'")
         bench = spec["figure"].split(".")[0]
