@@ -143,17 +143,25 @@ def post_step(bench, compute, log="run.log", options=(), argv=None):
     return 0
 
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, environment=None):
     """Writes NAME.sp in folder, runs it there into NAME.log, and returns the log's text."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                               stdout=log, stderr=subprocess.STDOUT).returncode
     if code != 0:
         raise MeasureError(f"ngspice exited with {code} in the {name} run")
     return (folder / f"{name}.log").read_text(errors="replace")
+
+
+def rerun_environment(run):
+    """The environment of a signoff run's deck rerun by hand: its spice/ start-up folder."""
+    for parent in pathlib.Path(run).resolve().parents:
+        if (parent / "spice" / ".spiceinit").is_file():
+            return dict(os.environ, SPICE_USERINIT_DIR=str(parent / "spice"))
+    raise MeasureError(f"no spice/.spiceinit above {run}")
 
 
 def print_figures(figures):

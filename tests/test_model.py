@@ -332,14 +332,25 @@ def test_reference_without_a_step_line_fails():
 
 
 def test_reference_finds_the_toy_thresholds(tmp_path):
+    # a run folder as signoff leaves it: its offset deck, and spice/ above it
     steps = [1.14e-3, 2.13e-3, 4.39e-3, 8.6e-3, 17e-3, 34.06e-3]
-    (tmp_path / "reference.meas").write_text(
-        accept.reference_measures((bench.HERE / "offset.meas").read_text()))
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\n")
+    run = tmp_path / "spec" / "model" / "ss_sample_1"
+    run.mkdir(parents=True)
     values = {f"s{bit}": step for bit, step in enumerate(steps)}
-    deck = TOY_COMPARATOR.format(offset=4.6e-3, dip=DIP_AT_START, meas=tmp_path / "reference.meas", **values)
-    found = accept.thresholds(measure.run_ngspice(tmp_path, "reference", deck))
+    (run / "offset.sp").write_text(TOY_COMPARATOR.format(offset=4.6e-3, dip=DIP_AT_START,
+                                                         meas=bench.HERE / "offset.meas", **values))
+    found = accept.thresholds(accept.reference_run(run))
+    assert "let tmax      = 10e-12" in (run / "reference.meas").read_text()
     blocks = array()
     blocks.offset_word32 = 4.6e-3
     blocks.trim_step = np.array(steps)
     for word in accept.WORDS:
         assert found[f"offset_w{word}"] == pytest.approx(blocks.offset(word), abs=8e-6)
+
+
+def test_reference_without_spice_folder_fails(tmp_path):
+    (tmp_path / "offset.sp").write_text(f"* deck\n.include {bench.HERE / 'offset.meas'}\n.end\n")
+    with pytest.raises(measure.MeasureError):
+        accept.reference_run(tmp_path)

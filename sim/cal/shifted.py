@@ -10,10 +10,8 @@ The converter bench's own words for the same shifts are in its log.
 
 import argparse
 import importlib.util
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -46,24 +44,14 @@ def main():
     parser.add_argument("run", type=pathlib.Path, help="cal run folder")
     arguments = parser.parse_args()
     run = arguments.run.resolve()
-    spiceinit = next((parent / "spice" for parent in run.parents
-                      if (parent / "spice" / ".spiceinit").is_file()), None)
-    if spiceinit is None:
-        raise SystemExit(f"no spice/.spiceinit above {run}")
+    environment = measure.rerun_environment(run)
     devices = [re.sub(r"^@m\.[^.]+\.[^.]+\.", f"@m.{COMPARATOR}.", device)
                for device in adc.offset_devices((run / "cells.spice").read_text())]
     text = (run / "run.sp").read_text()
     for shift in SHIFTS:
         name = f"shifted_{'plus' if shift > 0 else 'minus'}"
-        (run / f"{name}.sp").write_text(shifted_deck(text, devices, shift))
-        with open(run / f"{name}.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
-                                  stderr=subprocess.STDOUT,
-                                  env=dict(os.environ, SPICE_USERINIT_DIR=str(spiceinit))).returncode
-        log_text = (run / f"{name}.log").read_text(errors="replace")
-        if code != 0:
-            raise SystemExit(f"ngspice exited with {code} in {name}.sp")
-        found = measure.log_figures(log_text, ["trim_code", "offset_pre", "offset_post"])
+        log = measure.run_ngspice(run, name, shifted_deck(text, devices, shift), environment)
+        found = measure.log_figures(log, ["trim_code", "offset_pre", "offset_post"])
         print(f"shift {1e3 * shift:+.0f} mV: trim word {found['trim_code']:.0f}, "
               f"offset at word 32 {1e3 * found['offset_pre']:+.3f} mV, "
               f"at the word {1e3 * found['offset_post']:+.3f} mV")
@@ -71,4 +59,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        sys.exit(f"shifted.py: {error}")

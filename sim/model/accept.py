@@ -12,10 +12,8 @@ off, the step capped at 10 ps and each bracket closed to a few microvolts.
 
 import argparse
 import concurrent.futures
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -55,7 +53,7 @@ def reference_measures(text):
     return text
 
 
-def reference_run(folder, spiceinit):
+def reference_run(folder):
     """Writes and runs reference.sp beside the run's offset.sp; returns the log's text."""
     folder = pathlib.Path(folder)
     deck = (folder / "offset.sp").read_text()
@@ -63,14 +61,8 @@ def reference_run(folder, spiceinit):
     if meas not in deck:
         raise measure.MeasureError(f"{folder}/offset.sp does not include {HERE / 'offset.meas'}")
     (folder / "reference.meas").write_text(reference_measures((HERE / "offset.meas").read_text()))
-    (folder / "reference.sp").write_text(deck.replace(meas, f".include {folder / 'reference.meas'}"))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(spiceinit))
-    with open(folder / "reference.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, env=environment,
-                              stdout=log, stderr=subprocess.STDOUT).returncode
-    if code != 0:
-        raise measure.MeasureError(f"ngspice exited with {code} in {folder}/reference.sp")
-    return (folder / "reference.log").read_text(errors="replace")
+    return measure.run_ngspice(folder, "reference", deck.replace(meas, f".include {folder / 'reference.meas'}"),
+                               measure.rerun_environment(folder))
 
 
 def thresholds(text):
@@ -84,14 +76,8 @@ def main():
     parser.add_argument("-j", type=int, default=1, help="reference runs side by side")
     arguments = parser.parse_args()
 
-    def spiceinit(run):
-        for parent in run.resolve().parents:
-            if (parent / "spice" / ".spiceinit").is_file():
-                return parent / "spice"
-        raise measure.MeasureError(f"no spice/.spiceinit above {run}")
-
     with concurrent.futures.ThreadPoolExecutor(arguments.j) as pool:
-        logs = list(pool.map(lambda run: reference_run(run, spiceinit(run)), arguments.runs))
+        logs = list(pool.map(reference_run, arguments.runs))
 
     worst = 0.0
     print(f"{'run':<28} {'figure':<15} {'bench':>10} {'reference':>10} {'LSB':>7}")
@@ -112,4 +98,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        sys.exit(f"accept.py: {error}")
