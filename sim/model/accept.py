@@ -61,8 +61,8 @@ def reference_run(folder):
     if meas not in deck:
         raise measure.MeasureError(f"{folder}/offset.sp does not include {HERE / 'offset.meas'}")
     (folder / "reference.meas").write_text(reference_measures((HERE / "offset.meas").read_text()))
-    return measure.run_ngspice(folder, "reference", deck.replace(meas, f".include {folder / 'reference.meas'}"),
-                               measure.rerun_environment(folder))
+    deck = deck.replace(meas, f".include {folder / 'reference.meas'}")
+    return measure.run_ngspice(folder, "reference", deck, measure.rerun_environment(folder))
 
 
 def thresholds(text):
