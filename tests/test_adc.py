@@ -234,10 +234,11 @@ shifted = load_bench("cal", "shifted")
 
 def test_shift_goes_first_in_the_control_block():
     deck = "* cal\nv1 a 0 1\n.control\nlet word = 32\n.endc\n.end\n"
-    lines = shifted.shifted_deck(deck, ["@m.xdut.xm1.msky130_fd_pr__nfet_01v8[delvto]"], 0.01).splitlines()
+    device = "@m.xdut.xm1.msky130_fd_pr__nfet_01v8[delvto]"
+    lines = shifted.shifted_deck(deck, [device], 0.01).splitlines()
     at = lines.index(".control")
-    assert lines[at + 1] == "let shifted = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[delvto] + 0.01"
-    assert lines[at + 2] == "alter @m.xdut.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&shifted"
+    assert lines[at + 1] == f"let shifted = {device} + 0.01"
+    assert lines[at + 2] == f"alter {device} = $&shifted"
     assert lines[at + 3] == "let word = 32"
 
 
