@@ -5,13 +5,14 @@ PAMSAC datasheet
 1 Description
 =============
 
-PAMSAC is a 10-bit, 1 MS/s differential successive-approximation ADC for one baseband channel (I or Q)
-of a low-IF receiver, on SKY130 at 1.62 to 1.98 V and -40 to 85 C. The 1.8 Vpp differential input is
-sampled on the top plates of two binary-weighted arrays of 1024 cap_mim_m3_1 half units each, through
-LVT transmission gates whose nfet gates are bootstrapped. A dynamic NMOS-input preamplifier and a StrongARM latch take ten decisions, and
-inverters supplied from the 0.9 V reference move the bottom plates. Every capacitor of the array is split
-in two halves, one reset at VREF and one at ground, so the top plates keep their common mode through the
-conversion and the comparator decides at the common mode at which it was trimmed.
+PAMSAC is a 10-bit, 1 MS/s differential successive-approximation ADC for one baseband channel (I or Q) of
+a low-IF receiver, on SKY130 at 1.62 to 1.98 V and -40 to 85 C. The 1.8 Vpp differential input is sampled
+on the top plates of two binary-weighted arrays of 1024 cap_mim_m3_1 half units each, through LVT
+transmission gates whose nfet gates are bootstrapped. A dynamic NMOS-input preamplifier and a StrongARM
+latch take ten decisions, and inverters supplied from the 0.9 V reference move the bottom plates. Every
+capacitor of the array is split in two halves, one reset at VREF and one at ground, so the top plates keep
+their common mode through the conversion and the comparator decides at the common mode at which it was
+trimmed.
 
 The input is sampled on the whole top-plate capacitance, array and parasitic, while a bottom-plate step
 moves the top plate by its share of that same total, so an array alone would span less than the 0.9 V
@@ -139,6 +140,17 @@ all. CAL_DONE rises at the 33rd rising edge after the release of RST_N, and the 
 the same edge. A higher trim word loads the preamplifier output on the inp side and so moves the decision
 toward a low code bit.
 
+The first conversion after calibration is plotted below from the whole-converter run at tt of the CI run
+named in section 5 (doc/first_conversion.png, drawn by doc/figures.py from run0's raw file). The booster's
+capacitor sits at 1.8 V while the cal switches hold the top plates at VREF. At the edge that raises
+CAL_DONE the sample line rises, the booster's top and the nfet's gate jump to 2.13 V over the 0.50 V input
+(1.63 V of gate drive) and top plate P follows the input. When the sample opens
+214 ns later the gate falls to ground, the capacitor recharges to 1.8 V and the search moves top plate P
+back toward VREF. The second track phase lifts the gate to 2.30 V over a 0.68 V input, the same 1.63 V
+of drive, so the first conversion after CAL_DONE tracks like every later one.
+
+.. image:: first_conversion.png
+
 4 Operating conditions
 ======================
 
@@ -180,11 +192,11 @@ every bench reads.
 5 Characteristics
 =================
 
-The table below is sign-off's own results table (spec/table.md) of the CI run of commit e75d645
+The table below is sign-off's own results table (spec/table.md) of the CI run of commit 918d4a6
 (2026-12-26), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
 the netlist behind each row added. Sign-off calls every converter row "on the schematic" because the
-switches, arrays, drivers and range timing are schematics with estimated wire loads (60 fF on each top
-plate, 2 fF a net plus 1 fF a fanout elsewhere). The comparator is simulated from the netlist extracted
+switches with their boosters, arrays, drivers and range timing are schematics with estimated wire loads
+(60 fF on each top plate, 2 fF a net plus 1 fF a fanout elsewhere). The comparator is simulated from the netlist extracted
 from its layout in every row that holds it, and the controller's kit cells from their own extracted
 layouts. Rows marked model come from the Python model with its block figures taken on those netlists
 (section 6). The worst value is the one nearest its limit or furthest beyond it, and its place names the
@@ -201,27 +213,27 @@ corner, temperature and mismatch sample.
      - Source
    * - offset_calibrated: Comparator offset after start-up calibration, transistors
      - at least -1.5, at most 1.5
-     - -0.52 LSB
-     - ss temp=85 sample 15
+     - -0.92 LSB
+     - ss temp=-40 sample 19
      - met on the schematic
      - transistors, extracted comparator
    * - offset_pretrim: Comparator offset before trim, reported beside the calibrated offset
      - no limit
-     - 2.6533 LSB
+     - -1.08 LSB
      - ss temp=-40 sample 1
      - measured on the schematic (stretch)
      - transistors, extracted comparator
    * - trim_in_range: Final trim word, inside its range (not at either end)
      - at least 1, at most 62
-     - 43
-     - ss temp=-40 sample 7
+     - 20
+     - ss temp=-40 sample 9
      - met on the schematic
      - transistors, extracted comparator
    * - offset_calibrated_1v5: Calibrated offset at 1.5 V, slow, transistors
      - at least -1.5, at most 1.5
-     - none
-     - -
-     - not measured (stretch)
+     - -0.70667 LSB
+     - ss temp=85 vdd=1.5 sample 18
+     - met on the schematic (stretch)
      - transistors, extracted comparator
    * - calibration_time: Calibration time from reset release, transistors
      - at most 10
@@ -231,13 +243,13 @@ corner, temperature and mismatch sample.
      - transistors, extracted comparator
    * - dc_error_typical: Ten DC inputs within +-90% FS, error after best-fit gain, typical, transistors
      - at most 2
-     - 0.68039 LSB
+     - 1.089 LSB
      - tt
      - met on the schematic
      - transistors, extracted comparator
    * - dc_error: Ten DC inputs within +-90% FS, error after best-fit gain, transistors
      - at most 4
-     - 0.68039 LSB
+     - 1.089 LSB
      - tt
      - met on the schematic
      - transistors, extracted comparator
@@ -249,38 +261,38 @@ corner, temperature and mismatch sample.
      - transistors, extracted comparator
    * - supply_current: Supply current at 1 MS/s, logic included, transistors
      - at most 150
-     - 35.645 uA
+     - 34.253 uA
      - tt
      - met on the schematic
      - transistors, extracted comparator
    * - reference_current: Reference current at 1 MS/s, reported beside the supply current
      - no limit
-     - 3.1771 uA
+     - 3.1851 uA
      - tt
      - measured on the schematic (stretch)
      - transistors, extracted comparator
    * - comparator_resolve: Comparator resolves 0.9 mV, loaded by DAC and trim array, extracted
      - at most 12
-     - 9.7717 ns
+     - 5.0133 ns
      - ss
      - met on the schematic
      - extracted comparator
    * - comparator_noise: Comparator input noise, rms, estimated from .noise, extracted
      - at most 0.6
-     - 0.40895 mV
+     - 0.40546 mV
      - ff
      - met on the schematic
      - extracted comparator, estimate
    * - enob: ENOB, full-scale near-Nyquist tone, worst mismatch sample, model
      - at least 9
-     - 9.3476 bit
-     - ss temp=85 sample 8
+     - 9.5893 bit
+     - ss temp=85 sample 10
      - met on the schematic
      - model
    * - enob_stretch: ENOB stretch goal, model
      - at least 9.3
-     - 9.3476 bit
-     - ss temp=85 sample 8
+     - 9.5893 bit
+     - ss temp=85 sample 10
      - met on the schematic (stretch)
      - model
    * - monotonic: Code decreases over a slow full-scale ramp, worst mismatch sample, model
@@ -291,8 +303,8 @@ corner, temperature and mismatch sample.
      - model
    * - model_agreement: Model against transistors, calibrated offset
      - at most 1
-     - 0.7861 LSB
-     - ss temp=85 sample 16
+     - 0.73884 LSB
+     - ss temp=85 sample 9
      - met on the schematic
      - model
    * - logic_bench: Self-checking controller bench, failures
@@ -327,67 +339,103 @@ corner, temperature and mismatch sample.
      - OpenROAD flow
    * - track_harmonics: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, schematic
      - at most 0.2
-     - 0.41759 mV
+     - 0.024227 mV
      - ss temp=85
-     - missed on the schematic
+     - met on the schematic
      - schematic
    * - track_gain: Sampled gain error against the static gain, full-scale 497.8 kHz tone, schematic
      - at least -2, at most 2
-     - -0.024632 %
+     - -0.024647 %
      - ss temp=85
+     - met on the schematic
+     - schematic
+   * - track_harmonics_cold: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, slow, 1.62 V, -40 C, schematic
+     - at most 0.2
+     - 0.1233 mV
+     - ss
+     - met on the schematic
+     - schematic
+   * - track_gain_cold: Sampled gain error against the static gain, full-scale 497.8 kHz tone, slow, 1.62 V, -40 C, schematic
+     - at least -2, at most 2
+     - -0.018041 %
+     - ss
+     - met on the schematic
+     - schematic
+   * - switch_stress: Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of the sample switches and their boosters, less the corner's vdd, full-scale tone, schematic
+     - at most 0.1
+     - 0.059554 V
+     - ff
+     - met on the schematic
+     - schematic
+   * - switch_junction: Largest forward bias of a junction of the sample switches and their boosters, schematic; not counted are the range halves' pull-up drains, 0.45 V over their VREF n-well at a 1.35 V input peak, 13 nA a side at ss, 85 C
+     - at most 0.3
+     - 0.23753 V
+     - ff
+     - met on the schematic
+     - schematic
+   * - break_before_make_gate: Range gates start to open after the boosted sample switch is off, smaller of the two input extremes, schematic
+     - at least 0
+     - 0.741 ns
+     - ff
+     - met on the schematic
+     - schematic
+   * - break_before_make_drive: Range drivers enabled after the range gates are off, smaller of the two input extremes, schematic
+     - at least 0
+     - 0.6821 ns
+     - ff
      - met on the schematic
      - schematic
    * - track_top_excursion: Largest swing of a top plate beyond either rail, full-scale tone with the range units' return, schematic
      - at most 0.3
-     - -0.25643 V
+     - -0.26425 V
      - ss temp=85
      - met on the schematic
      - schematic
    * - dac_settling: Bit-8 half settled within 25 ns, schematic
      - at most 0.1
-     - 0.00028444 LSB
+     - 0.00022756 LSB
      - ss
      - met on the schematic
      - schematic
    * - adc_range: Full scale VREF over the fitted gain, transistors
      - at least 0.9
-     - 0.90683 V
+     - 0.94116 V
      - ff
      - met on the schematic
      - transistors, extracted comparator
    * - adc_top_excursion: Largest swing of a top plate beyond either rail, inputs to +-90% FS, transistors
      - at most 0.3
-     - -0.30932 V
+     - -0.31328 V
      - ss
      - met on the schematic
      - transistors, extracted comparator
    * - adc_trim_in_range: Trim word found by the controller's own calibration, transistors
      - at least 1, at most 62
-     - 47
+     - 17
      - ss
      - met on the schematic
      - transistors, extracted comparator
    * - adc_offset_trimmed: Converter offset after its own calibration, +-10 mV shifted on one input device, transistors
      - at least -1.5, at most 1.5
-     - -0.48418 LSB
-     - ff
+     - 0.98063 LSB
+     - tt
      - met on the schematic
      - transistors, extracted comparator
    * - trim_range: Trim range, the smaller side of the 64-word sweep, extracted comparator
      - at least 20
-     - 20.4 mV
-     - ss temp=-40
+     - 22.412 mV
+     - ss
      - met on the schematic
      - extracted comparator
    * - trim_step: Largest trim step, extracted comparator
      - at most 1.32
-     - 1.1719 mV
+     - 1.2031 mV
      - ss temp=85
      - met on the schematic
      - extracted comparator
    * - trim_monotonic: Smallest trim step, every step positive, extracted comparator
      - at least 0.05
-     - 0.35938 mV
+     - 0.60938 mV
      - ss
      - met on the schematic
      - extracted comparator
@@ -405,8 +453,8 @@ corner, temperature and mismatch sample.
      - extracted comparator
    * - trimmed_resolve: Resolution of 0.9 mV either side of each sample's calibrated offset, extracted comparator
      - at most 12
-     - 9.6981 ns
-     - ss temp=-40 sample 8
+     - 5.0168 ns
+     - ss temp=-40 sample 3
      - met on the schematic
      - transistors, extracted comparator
    * - trimmed_resolve_wrong: Wrong or unresolved decisions at 0.9 mV either side of the calibrated offset, extracted comparator
@@ -415,35 +463,85 @@ corner, temperature and mismatch sample.
      - ss temp=-40 sample 1
      - met on the schematic
      - transistors, extracted comparator
+   * - comparator_resolve_margin: Comparator resolves 0.9 mV, loaded by DAC and trim array, with 40% of the 12 ns kept as margin, extracted comparator
+     - at most 7
+     - 5.0133 ns
+     - ss
+     - met on the schematic
+     - extracted comparator
+   * - cal_undecided_1v5: Trim search comparisons left undecided through the whole high phase at 1.5 V, extracted comparator
+     - at most 0
+     - 0
+     - ss temp=-40 vdd=1.5 sample 1
+     - met on the schematic
+     - transistors, extracted comparator
+   * - cal_decision_1v5: Slowest trim search decision at 1.5 V, clock edge to latch output, extracted comparator
+     - at most 12
+     - 8.1 ns
+     - ss temp=-40 vdd=1.5 sample 2
+     - met on the schematic
+     - transistors, extracted comparator
    * - cal_offset_typical: Comparator offset after the trim search, nominal die, extracted comparator
      - at least -1.5, at most 1.5
-     - -0.57333 LSB
+     - -0.6 LSB
      - tt
      - met on the schematic
      - transistors, extracted comparator
-   * - enob_cold: ENOB, full-scale near-Nyquist tone, slow, 1.62 V, -40 C, outside the specification's condition, model
+   * - enob_cold: ENOB, full-scale near-Nyquist tone, worst mismatch sample, slow, 1.62 V, -40 C, model
      - at least 9
-     - 8.1328 bit
+     - 9.6794 bit
      - ss temp=-40 sample 8
-     - missed on the schematic (stretch)
+     - met on the schematic
      - model
    * - model_dnl: Largest DNL of the model's noise-free ramp, DAC weights from the typed array and its drivers, model
      - at most 1
-     - 0.01401 LSB
+     - 0.012072 LSB
      - tt
      - met on the schematic
      - model
 
-The track_harmonics row, a project budget of 0.2 mV inside the ENOB budget, is missed at 0.42 mV after four
-recorded sizings of the sample switch and stays in signoff/pending. The model carries the measured sampled
-error into the ENOB row, which is met. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the noise figure is an estimate from .noise. It holds the preamplifier outputs at their
-mid-window level with the latch enabled, and leaves out the latch's own noise while it regenerates.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an
+estimate from .noise. It holds the preamplifier outputs at their mid-window level with the latch enabled,
+and leaves out the latch's own noise while it regenerates.
 
 The DC error of the whole converter at the three corners is plotted below (doc/dc_error.png, drawn by
 doc/figures.py from the same run).
 
 .. image:: dc_error.png
+
+5.1 Sampled error and ENOB against temperature
+----------------------------------------------
+
+The sample switches' sampled error and the model's ENOB at ss, 1.62 V are given below at both ends of the
+temperature range and at 27 C. The -40 and 85 C figures are rows of the CI run of commit 918d4a6; the
+27 C figures come from ``make temperature`` (``signoff sim signoff/pamsac.toml track model --corner ss --at
+temp=27``), run once outside CI on the same design. The harmonics and gain error are the track bench's, on
+the schematic switches with the extracted comparator as load, and the ENOB is the model's worst of 20
+mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Temperature
+     - Sampled-error harmonics, rms
+     - Sampled gain error
+     - ENOB, worst of 20 samples
+   * - -40 C
+     - 0.123 mV
+     - -0.018 %
+     - 9.68 bit
+   * - 27 C
+     - 0.061 mV
+     - -0.021 %
+     - 9.65 bit
+   * - 85 C
+     - 0.024 mV
+     - -0.025 %
+     - 9.59 bit
+
+The harmonics are largest when cold, where the thresholds of both devices of the gate are highest. The ENOB changes by less than 0.1 bit over the range, where the
+transmission gate without a booster gave 8.13 bits at -40 C.
 
 6 Converter model
 =================
@@ -498,7 +596,7 @@ on that noise-free transfer; a weight slip shows in DNL and ENOB instead, which 
 6.1 Results
 -----------
 
-The model rows of the CI run of commit e75d645 are summarised below. Each condition runs 20 fixed-seed
+The model rows of the CI run of commit 918d4a6 are summarised below. Each condition runs 20 fixed-seed
 mismatch samples, and each sample takes its block figures from its own runs.
 
 .. list-table::
@@ -510,45 +608,46 @@ mismatch samples, and each sample takes its block figures from its own runs.
      - ss, 1.62 V, -40 C
      - tt, no mismatch
    * - ENOB, 1.80 Vpp tone on bin 2039 of 4096
-     - 9.35 to 9.40 bit
-     - 8.13 to 8.28 bit
-     - 9.49 bit
+     - 9.59 to 9.65 bit
+     - 9.68 to 9.76 bit
+     - 9.66 bit
    * - Code decreases on the noise-free ramp
      - 0
      - 0
      - 0
    * - Model against transistors, calibrated offset
-     - 0 to 0.79 LSB
-     - 0 to 0.56 LSB
-     - 0 LSB
+     - 0.01 to 0.74 LSB
+     - 0.01 to 0.46 LSB
+     - 0.69 LSB
    * - Largest DNL, noise-free ramp
-     - 0.12 LSB (no missing code)
-     - 0.12 LSB (no missing code)
-     - 0.014 LSB
-   * - Largest INL, noise-free ramp
-     - 0.12 LSB
-     - 0.11 LSB
+     - 0.14 LSB (no missing code)
+     - 0.13 LSB (no missing code)
      - 0.012 LSB
+   * - Largest INL, noise-free ramp
+     - 0.13 LSB
+     - 0.13 LSB
+     - 0.011 LSB
    * - Full scale of the model's transfer
-     - 0.961 V
-     - 0.961 V
-     - 0.952 V
+     - 0.965 V
+     - 0.965 V
+     - 0.956 V
    * - Comparator noise, estimate (noise run)
-     - 0.34 to 0.35 mV
-     - 0.23 to 0.24 mV
-     - 0.31 mV
+     - 0.33 to 0.34 mV
+     - 0.23 mV
+     - 0.30 mV
    * - Sampled-error harmonics (short track run)
-     - 0.40 to 0.44 mV
-     - 1.56 to 1.76 mV
-     - 0.33 mV
+     - 0.015 to 0.028 mV
+     - 0.107 to 0.126 mV
+     - 0.091 mV
 
-The specification's ENOB row (9.0 bit) and its stretch (9.3 bit) are met at 85 C. At -40 C the sample
-switches' sampled error grows to about 1.7 mV rms (design failure note on the sample switch, section 6), and the
-model's ENOB falls to about 8.2 bits. That condition is outside the specification's ENOB row and is printed
-by the stretch row enob_cold. The two offsets differ where the model's five noisy votes end one trim word
-away from the transistors' noiseless search, by about one trim step. Each model run took 113 to 248
-CPU-seconds (its run_cpu_s figure), above the 90 s aimed at. The largest share is the threshold searches
-of the offset run: timed alone on one sample at tt, -40 C, it took 67 CPU-seconds and the DAC run 18.
+The specification's ENOB row (9.0 bit) and its stretch (9.3 bit) are met at 85 C, and the project row
+enob_cold (9.0 bit) at -40 C. The two offsets differ where the model's five noisy votes end one trim word
+away from the transistors' noiseless search, by about one trim step. Each model run took 134 to 246
+CPU-seconds (its run_cpu_s figure), above the 60 s planned, on a machine loaded to about 11 runs on 8
+cores. Split by block run, the means over the 40 sampled runs were 21 s for the DAC steps, 50 s for the
+offset and trim searches, 67 s for the short track run and 49 s for the noise estimate. The searches keep
+a 100 ps step with reltol 1e-4, which holds their thresholds within 0.04 LSB of a 10 ps reference on the
+same die (``make model-accept``, design failure note on the model bench).
 
 The transfer with its DNL and INL, and the spectrum, of the sample with the lowest ENOB at 85 C are plotted
 below (doc/model_linearity.png and doc/model_spectrum.png, drawn by doc/figures.py from the same run).
@@ -564,7 +663,7 @@ Records too long for CI are taken outside it by ``make model-long``, which runs 
 ff and at ss, 1.62 V, 85 C without mismatch, then model/long.py on each run's block figures: a noisy ramp
 of 2^16 conversions over +-1.05 V (64 a code, with comparator noise and kT/C, read from its code histogram)
 and a spectrum of 2^16 conversions of the 1.80 Vpp tone on bin 32603 (497.5 kHz). The results of that
-command on commit a471988's benches are given below.
+command on commit dd09ded's design and benches are given below.
 
 .. list-table::
    :header-rows: 1
@@ -576,20 +675,20 @@ command on commit a471988's benches are given below.
      - ss, 1.62 V, 85 C
      - ff, 1.98 V, 85 C
    * - ENOB, 2^16-point spectrum
-     - 9.50 bit
-     - 8.21 bit
-     - 9.37 bit
-     - 9.53 bit
+     - 9.66 bit
+     - 9.71 bit
+     - 9.62 bit
+     - 9.54 bit
    * - Largest DNL, noisy ramp histogram
+     - 0.24 LSB
      - 0.17 LSB
-     - 0.18 LSB
-     - 0.20 LSB
+     - 0.23 LSB
      - 0.25 LSB
    * - Largest INL, noisy ramp histogram
      - 0.15 LSB
-     - 0.14 LSB
+     - 0.13 LSB
      - 0.17 LSB
-     - 0.23 LSB
+     - 0.22 LSB
    * - Missing codes
      - 0
      - 0
@@ -597,7 +696,7 @@ command on commit a471988's benches are given below.
      - 0
 
 The histogram's DNL holds the spread of 64 noisy conversions a code, which the noise-free transfer of CI
-(0.014 to 0.016 LSB without mismatch at the same runs) does not.
+(0.009 to 0.014 LSB without mismatch at the same runs) does not.
 
 7 Yield of the mismatch runs
 ============================
@@ -607,7 +706,7 @@ six-bit search of the trim word, one comparison a step, and measures the offset 
 before and after the trim on transistors with the extracted comparator. It then times the comparator and
 checks its decisions at 0.9 mV either side of each sample's calibrated offset. The model bench converts
 with each sample's own block figures. The table below is the output of ``build/venv/bin/python
-doc/tables.py VALUES`` on the values.csv of the CI run of commit e75d645. Samples met counts the samples
+doc/tables.py VALUES`` on the values.csv of the CI run of commit 918d4a6. Samples met counts the samples
 inside the row's limit, and the worst value is the sample nearest the limit or furthest beyond it.
 
 .. list-table::
@@ -622,43 +721,55 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - offset_calibrated
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - -0.39 LSB
-     - -4.73 to +3.32
-     - -0.39 to +0.12
+     - -0.92 LSB
+     - -4.52 to +4.79
+     - -0.92 to +0.65
    * - offset_calibrated
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - -0.52 LSB
-     - -4.92 to +3.24
-     - -0.52 to +0.09
+     - -0.73 LSB
+     - -5.35 to +5.91
+     - -0.73 to +0.17
    * - offset_pretrim (reported)
      - ss, 1.62 V, -40 C
      - 20 run
-     - -4.73 to +3.32 LSB
+     - -4.52 to +4.79 LSB
      - 
      - 
    * - offset_pretrim (reported)
      - ss, 1.62 V, 85 C
      - 20 run
-     - -4.92 to +3.24 LSB
+     - -5.35 to +5.91 LSB
      - 
      - 
    * - trim_in_range
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - 43
-     - -4.73 to +3.32
-     - -0.39 to +0.12
+     - 20
+     - -4.52 to +4.79
+     - -0.92 to +0.65
    * - trim_in_range
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 40
-     - -4.92 to +3.24
-     - -0.52 to +0.09
+     - 23
+     - -5.35 to +5.91
+     - -0.73 to +0.17
+   * - offset_calibrated_1v5 (stretch)
+     - ss, 1.5 V, -40 C
+     - 20 of 20
+     - -0.39 LSB
+     - not in this run
+     - -0.39 to +0.20
+   * - offset_calibrated_1v5 (stretch)
+     - ss, 1.5 V, 85 C
+     - 20 of 20
+     - -0.71 LSB
+     - not in this run
+     - -0.71 to +0.07
    * - trimmed_resolve
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - 9.70 ns
+     - 5.02 ns
      - 
      - 
    * - trimmed_resolve_wrong
@@ -676,19 +787,19 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - enob
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 9.35 bit
+     - 9.59 bit
      - 
      - 
    * - enob_stretch (stretch)
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 9.35 bit
+     - 9.59 bit
      - 
      - 
-   * - enob_cold (stretch)
+   * - enob_cold
      - ss, 1.62 V, -40 C
-     - 0 of 20
-     - 8.13 bit
+     - 20 of 20
+     - 9.68 bit
      - 
      - 
    * - monotonic
@@ -700,19 +811,15 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - model_agreement
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - 0.56 LSB
+     - 0.46 LSB
      - 
      - 
    * - model_agreement
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 0.79 LSB
+     - 0.74 LSB
      - 
      - 
-
-offset_calibrated_1v5 gave no value in this run (sign-off: ``not measured: 1 of 40 runs gave no value: at ss
-temp=-40 vdd=1.5 sample 2, ngspice: exit code 1; see
-build/signoff/pamsac/spec/cal/ss_temp_-40_vdd_1.5_sample_2/run.log``).
 
 The search ends on the word below the offset, so the residual is one-sided. The offsets of both temperatures
 before and after the trim are plotted below (doc/offset_trim.png, drawn by doc/figures.py from the same
@@ -724,6 +831,8 @@ run), with the specification's +-1.5 LSB dashed.
 ==============
 
 The rows below are printed by sign-off and gate nothing. Their figures in the same run are given below.
+enob_cold, a stretch row before the sample switch was bootstrapped, is now a binding project row
+(section 5.1).
 
 .. list-table::
    :header-rows: 1
@@ -734,29 +843,27 @@ The rows below are printed by sign-off and gate nothing. Their figures in the sa
      - Outcome
    * - enob_stretch
      - at least 9.3 bit at ss, 1.62 V, 85 C
-     - met, 9.35 bit in the worst of 20 samples (model)
+     - met, 9.59 bit in the worst of 20 samples (model)
    * - offset_calibrated_1v5
      - within 1.5 LSB at ss, 1.5 V, -40 and 85 C
-     - not measured: one of 40 runs (sample 2 at -40 C) left four search comparisons unresolved and
-       stopped, so sign-off records no value; the other 39 completed
-   * - enob_cold
-     - at least 9.0 bit at ss, 1.62 V, -40 C
-     - missed, 8.13 to 8.28 bit in 20 samples (model), set by the sampled error of the switches when cold
+     - met, -0.71 to +0.20 LSB in 40 of 40 runs, none with an undecided comparison (transistors,
+       extracted comparator)
    * - offset_pretrim, reference_current
      - reported
-     - -4.92 to +3.32 LSB (transistors, extracted comparator); 3.18 uA at tt (transistors)
+     - -5.35 to +5.91 LSB (transistors, extracted comparator); 3.19 uA at tt (transistors)
 
 9 Area
 ======
 
 The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit
-e75d645 is 2,108 um2 (22.1 x 95.5 um), with 573 fF of extracted wiring. The preamplifier's input pair is
+918d4a6 is 2,256 um2 (21.7 x 101.2 um), with 456 fF of extracted wiring (design failure note on the
+comparator's layout, section 6). The preamplifier's input pair is
 placed in common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit
 on one preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn
 yet.
 
 The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
-the CI run of commit e75d645, with the netlists of design/ at that commit. Only the comparator's figure is
+the CI run of commit 918d4a6, with the netlists of design/ at that commit. Only the comparator's figure is
 extracted from a layout. The controller's figure is the die of the OpenROAD flow's placed and routed layout,
 and the other figures are estimates from the blocks' devices and kit cells.
 
@@ -770,27 +877,27 @@ and the other figures are estimates from the blocks' devices and kit cells.
      - Source
    * - comparator with trim array
      - 180 transistors
-     - 2,108
+     - 2,256
      - extracted layout
    * - capacitor arrays, both sides
      - 2,048 cap_mim_m3_1 units
      - 12,596
      - estimate
    * - sample switches, 2 of them
-     - 8 transistors
-     - 1,019
+     - 34 transistors and 2 cap_mim_m3_1
+     - 2,410
      - estimate
    * - calibration switches, 2 of them
      - 8 transistors
-     - 428
+     - 456
      - estimate
    * - range switches, 6 of them
      - 24 transistors
-     - 1,002
+     - 1,065
      - estimate
    * - DAC drivers, 2 of them
      - 72 transistors
-     - 1,485
+     - 1,580
      - estimate
    * - range timing
      - 13 kit cells
@@ -806,25 +913,33 @@ and the other figures are estimates from the blocks' devices and kit cells.
      - placed and routed
    * - total
      -
-     - 25,838
+     - 27,562
      - sum of the rows
 
-The drawn comparator is 9.9 times the footprint of its 180 schematic transistors, and that factor, which
-holds its guard rings, wells and wiring, is applied to the footprints of the switches and drivers. A
-transistor's footprint is (W/n + 2 x 0.13 + 0.27) x (n L + (n + 1) x 0.29 + 0.27) um2, folded into
-n = ceil(W / 4 um) fingers, with the kit's poly endcap (rule poly.8), a contacted source or drain of
-0.29 um as the netlists' junction areas assume, and the diffusion spacing (difftap.3). The arrays' 2,048
-units of 1 x 1 um (1,024 a side with the dummy pair) sit at a pitch of 2.48 um, the unit (capm.1) with
-twice the 0.14 um met3 enclosure (capm.3) and the 1.2 um spacing between bottom plates (capm.2b) of the
-kit's KLayout DRC deck, since neighbours in a common-centroid array belong to different bits. No routing
-is added to them. Units on one shared plate could sit at 1.84 um (capm.2a), 6,934 um2 in all. The kit
-cells outside the controller take their LEF areas over the placed controller's utilisation of 56%. The
-controller's 298 kit cells of the simulated gate netlist have 2,407 um2 of LEF area. The flow synthesises
-the same source itself and places 409 instances with taps and buffers, 3,561 um2 of cells in a core of
-6,386 um2 and a die of 6,986 um2. The total leaves out the wiring between blocks and the floorplan.
+The comparator's area is sign-off's figure comparator.area_um2 in build/signoff/comparator/report.json. Its
+180 schematic transistors have 215 um2 of device footprint, so its drawn area is 10.5 times its footprint, the
+factor applied to the other transistor blocks.
 
-The drawn comparator is shown below a quarter turn clockwise, with the trim array on the left and the
-latch's p-channel rows in their n-well on the right (doc/comparator_layout.png, drawn by doc/figures.py
-from build/layout/comparator.gds of the same run).
+The arrays are 2,048 units of 1 x 1 um at a pitch of 2.48 um, the unit plus twice the capm.3 enclosure of 0.14
+um plus the capm.2b spacing of 1.2 um between bottom plates, since neighbours of a common-centroid array
+belong to different bits. Units sharing one plate could sit at 1.84 um (capm.2a), 6,934 um2 in all. No routing
+is added.
+
+A transistor's footprint is (W/n + 2 x 0.13 + 0.27) x (n L + (n + 1) x 0.29 + 0.27) um2, with n = ceil(W / 4
+um) fingers, the poly.8 endcap, a contacted source or drain of 0.29 um and the difftap.3 spacing, and each
+transistor block is its footprint times 10.5. A block's MIM capacitors (the boosters' own) add their plates
+with the capm.3 enclosure and the capm.2b spacing.
+
+Kit cells outside the controller take their LEF areas over the placed controller's utilisation of 56%.
+
+The controller's 298 kit cells of build/logic/sar_ctrl.v have 2,407 um2 of LEF area. The OpenROAD flow
+synthesises the same source itself and places 409 instances with taps and buffers, 3,561 um2 of cells in a
+core of 6,386 um2 and a die of 6,986 um2 (build/flow), the die being the figure in the table.
+
+The total leaves out the wiring between blocks and the floorplan.
+
+The drawn comparator is shown below a quarter turn clockwise, with the trim array's p drivers in their own
+n-well and the trim units on the left and the latch's p-channel rows in their n-well on the right
+(doc/comparator_layout.png, drawn by doc/figures.py from build/layout/comparator.gds of the same run).
 
 .. image:: comparator_layout.png

@@ -196,8 +196,9 @@ table below keeps each finding, with the fix and the row or run that covers it.
 =====================================================================
 
 The third landing was run whole, and the plan's steps beyond the specification were read against it. The
-table below keeps each finding. None is fixed in the design yet; the attempts and why they were taken back
-are in the design failure note on the margin at the temperature and supply edges.
+table below keeps each finding with the fix that is now in the design. A first attempt at the fixes was
+taken back on a bench fault and then restored (section 5, and the design failure note on the margin at the
+temperature and supply edges).
 
 .. list-table::
    :header-rows: 1
@@ -212,44 +213,114 @@ are in the design failure note on the margin at the temperature and supply edges
      - At ss, 1.62 V, -40 C the transmission gate gives 1.76 mV rms of sampled-error harmonics on the
        full-scale tone and the model's ENOB there is 8.13 to 8.28 bits; at 85 C it gives 0.417 mV.
      - serious
-     - Open. A bootstrapped nfet gate met 0.123 and 0.024 mV, but with it the model's calibration
-       disagreed with the transistors' by up to 1.80 LSB, so it was taken back.
-     - track_harmonics at ss, 85 C (listed in signoff/pending); enob_cold (stretch)
+     - The nfet's gate is bootstrapped (design/bootstrap.spice, 24 um LVT nfet beside a 1 um LVT pfet).
+     - track_harmonics and track_gain at ss, 85 C and -40 C; enob_cold binding at 9.0 bits; switch_stress
+       and switch_junction at every corner
    * - K2
      - The drawn comparator resolves 0.9 mV in 9.77 ns at ss, 1.62 V, -40 C against 5.78 ns on its
        schematic, because met2 trunks run over most of its length (573 fF of wiring).
      - serious
-     - Open. A redraw routed to pins only resolved in 5.01 ns and was taken back with the booster.
-     - comparator_resolve at ss (12 ns)
+     - Each net is routed only as far as its pins (456 fF of wiring); the net-by-net comparison is in the
+       design failure note on the comparator's layout.
+     - comparator_resolve_margin (7 ns) and comparator_resolve at ss, -40 C, extracted comparator
    * - K3
      - At ss, 1.5 V, -40 C the latch leaves up to four comparisons of a calibration run undecided, and
        one run of 40 exceeds the cal bench's bound of three.
      - serious (stretch row)
-     - Open. LVT cross-coupled pfets left none undecided in 40 runs on the redraw, taken back with it.
-     - offset_calibrated_1v5 (stretch)
+     - The latch's cross-coupled pfets are LVT devices, which lowers the pair's threshold sum at -40 C from
+       about 1.43 to 1.1 V.
+     - cal_undecided_1v5 and cal_decision_1v5 on 40 runs; offset_calibrated_1v5 (stretch)
    * - K4
      - CI takes 59 minutes on 8 cores, and a model run 113 to 248 CPU-seconds a sample against 60 s.
      - moderate
-     - Open. Bracketed searches with an early stop reached about 80 s, but the early stop failed on ten
-       runs at ss, -40 C.
-     - CI wall time in the README
+     - Bracketed threshold searches with early stops; the model run stays above 60 s at the step that its
+       accuracy needs (P4), and its time is recorded.
+     - CI wall time and the slowest converter and model runs in the README
    * - N2
      - A booster's fall is only about 1.4 times faster at ff than at ss while the kit's delay cells are
        about 2.5 times faster, so break-before-make can invert at ff.
      - serious
-     - Comes with the booster; on the attempt the margins were at least 0.68 ns at tt, ss and ff and
-       1.12 ns at sf and fs.
-     - the track bench's margins, printed at every corner
+     - The release stack turns the nfet off 0.18 to 0.31 ns after the enable's fall, from the same edge
+       that starts the range-gate chain, so the chain still starts at the buffered enable.
+     - break_before_make_gate and break_before_make_drive at tt, ss and ff; the track crossing at sf and fs
    * - N5
      - The range halves' pull-up drains follow the input to 1.35 V over their n-well on VREF, 0.45 V of
        forward bias.
      - minor
-     - Comes with the booster's junction row, named there as the exception (13 nA a side at ss, 85 C).
-     - none yet
+     - Named as the one exception in the junction row (13 nA a side at ss, 85 C).
+     - switch_junction (0.3 V for every other junction)
    * - N6
      - The trim unit is at its least width and its step at 1.17 of 1.32 mV, so xp and xn cannot lose
        more than about a fifth of their capacitance.
      - minor
-     - The redraw widened the input pair to 5 um to hold the step, whose gate charge is the first
-       suspect of its calibration shift.
-     - trim_step at ss, 85 C
+     - The speed was recovered on the clock and latch nets, and the input pair was widened from 4 to 5 um to
+       hold the step.
+     - trim_step at ss, 85 C; trim_range at ss, -40 C
+
+5 Findings on the attempt at the edge margin
+============================================
+
+The attempt was rerun from its commits, and the table below keeps each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model bench's offset run capped its step at 250 ps and read every threshold of one die about
+       1.65 mV high, so model_agreement read 1.80 LSB and the design was taken back.
+     - serious
+     - The step is capped at 100 ps with reltol 1e-4, and the thresholds lie within 0.039 LSB of a 10 ps
+       reference on three samples at each end of the slow corner.
+     - model_agreement at ss, -40 and 85 C; `make model-accept` (design failure note on the model bench)
+   * - M2
+     - Held, floating and sampled top plates were suspected of different thresholds.
+     - withdrawn
+     - None; they agree within -0.16 to +0.45 LSB.
+     - offset_calibrated, taken through the sample switches
+   * - M3
+     - Twenty samples do not tell the coverage of the trim range.
+     - moderate
+     - Not built: the 200-sample offset run belongs to the yield step of the plan.
+     - none yet
+   * - M4
+     - A row that turns red was taken as a design fault without rerunning its sample on the last green
+       bench.
+     - serious (process)
+     - Such a sample is rerun with the last green landing's bench beside the new one before a design is
+       taken back.
+     - the design failure note of each such case
+   * - M5
+     - The trim search returns the floor word, so the residual lies between minus one step and zero.
+     - minor
+     - None; within the specification.
+     - offset_calibrated, adc_offset_trimmed
+   * - P1
+     - A bias that is always on cannot centre the search's residual.
+     - serious (for M5)
+     - Centring withdrawn.
+     - none
+   * - P2
+     - 3.5 sigma of trim range is beyond a 6-bit array that keeps its step.
+     - serious (for M3)
+     - Not built: the trim range row at 3 sigma comes with the 200-sample run.
+     - none yet
+   * - P3
+     - The faster bench failed with an ngspice error at ss, -40 C when its early stop fired at once, and
+       the converter's own calibration had never been compared with the cal deck.
+     - serious
+     - A comparison stopped before the clock edge, or with three points or fewer, runs again without stops;
+       the acceptance covers -40 and 85 C; the converter and the cal deck find words 22 and 38 alike on the
+       +-10 mV shifted dies at tt.
+     - pytest case of a stop at the first point; `make model-accept`; `make cal-shifted`
+   * - P4
+     - A 100 ps model bench would take CI past 60 minutes.
+     - serious
+     - Measured first: the kit's models load in about 2 s of a run, a lumped array would change the die,
+       and 88 uV brackets would spend the acceptance's margin, so none was taken; the time is recorded.
+     - CI wall time and the slowest model run in the README

@@ -126,8 +126,11 @@ ss, -40 C, sample 3         0.028            35, 35
 
 7 Run time
 ----------
-A model run now takes RUNTIME_TEXT. Three speed-ups were planned and
-measured before they were tried:
+A model run took 110 to 260 CPU-seconds a sample in the CI run of commit
+dd09ded, on a machine loaded to about 11 runs on 8 cores. Over its 40
+sampled runs the means were 19 s for the DAC run, 45 s for the offset run,
+61 s for the short track run and 44 s for the noise estimate. Three
+speed-ups were planned and measured before they were tried:
 
 - One ngspice process for the DAC and offset runs. Reading the kit's models
   and the netlist and evaluating every instance takes 2.1 CPU-seconds of the
@@ -139,7 +142,8 @@ measured before they were tried:
   thresholds could no longer be compared on the same die. Not done.
 - Brackets closed to 88 uV rather than 31 to 55 uV. That saves 8 of 57
   comparisons but leaves up to 44 uV of the 88 uV acceptance to the bracket
-  alone, where the step and tolerance already take up to 50 uV. Not done.
+  alone, where the worst run of section 6 already differs by 69 uV with
+  the present brackets. Not done.
 
 The model run stays above the planned 60 s after these measurements, and the
 accuracy of section 4 is kept.

@@ -107,7 +107,9 @@ and 0.89 vdd at ff, 85 C (cap low) and between 0.90 and 0.92 vdd at ss, -40
 C, read in the track bench's runs of section 11 as the mean of each track
 phase's last 110 ns. The capacitor charges whenever en is low, so it is full
 after reset and calibration, and the first conversion after CAL_DONE tracks
-like every other. The booster's nodes are listed in the table below.
+like every other: in the whole-converter run at tt the gate drive is 1.63 V
+in both the first and the second track phase after CAL_DONE (datasheet,
+section 3.2). The booster's nodes are listed in the table below.
 
 =========  ===============================  ==================================
 Node       Open (en low)                    Tracking (en high)
