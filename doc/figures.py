@@ -21,6 +21,9 @@ from matplotlib.path import Path  # noqa: E402
 import tables  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sim"))
+import measure  # noqa: E402
+
 DOC = ROOT / "doc"
 LINE = re.compile(r"^# input\s+(-?[\d.]+) LSB\s+code\s+(\d+)$")
 DPI = 100
@@ -233,19 +236,16 @@ FIRST_TRACES = ("v(cal_done)", "v(xdut.sample)", "v(srcp)", "v(xdut.topp)", "v(x
 
 def first_conversion(spec, output, before=0.4e-6, after=1.2e-6):
     """Booster nodes of side P around CAL_DONE, whole converter at tt."""
-    sys.path.insert(0, str(ROOT / "sim"))
-    import measure
-
     raw = spec / "adc" / "tt" / "run0" / "adc.raw"
     try:
         time, traces = measure.read_raw(raw, list(FIRST_TRACES))
     except measure.MeasureError as error:
         raise SystemExit(f"figures.py: {error}") from None
     level = 0.5 * float(np.max(traces["v(cal_done)"]))
-    rises = np.flatnonzero((traces["v(cal_done)"][:-1] < level) & (traces["v(cal_done)"][1:] >= level))
+    rises = measure.crossings(time, traces["v(cal_done)"], level)
     if rises.size != 1:
         raise SystemExit(f"{raw}: expected one rise of cal_done, found {rises.size}")
-    start = time[rises[0]]
+    start = rises[0]
     shown = (time > start - before) & (time < start + after)
     figure, (logic, analog) = plt.subplots(2, 1, figsize=(6.5, 4.6), dpi=DPI, sharex=True,
                                            gridspec_kw={"height_ratios": [1, 3]})

@@ -12,6 +12,7 @@ off, the step capped at 10 ps and each bracket closed to a few microvolts.
 
 import argparse
 import concurrent.futures
+import importlib.util
 import pathlib
 import re
 import sys
@@ -21,7 +22,12 @@ sys.path.insert(0, str(HERE.parent))
 
 import measure  # noqa: E402
 
-WORDS      = (32, 33, 34, 36, 40, 48, 0)
+# the model bench, whose offset log both runs print
+_spec = importlib.util.spec_from_file_location("model_tran", HERE / "tran.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+WORDS      = (32, *bench.TRIAL_WORDS, 0)
 FULL_SCALE = 1.8             # differential, V
 LSB        = FULL_SCALE / 1024
 BOUND_LSB  = 0.05
@@ -66,8 +72,9 @@ def reference_run(folder):
 
 
 def thresholds(text):
+    found, _ = bench.offset_figures(text)
     names = [f"offset_w{word}" for word in WORDS] + ["trim_code", "offset_trimmed"]
-    return measure.log_figures(text, names)
+    return {name: found[name] for name in names}
 
 
 def main():
