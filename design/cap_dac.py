@@ -14,9 +14,6 @@ BITS            = 9
 RANGE_BITS      = (6, 5, 2)     # VREF halves whose bottom plates track the input, 100 half units
 UNIT            = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_SIZE_UM    = 1.0
-TOP_WIRE_FF     = 60
-NET_WIRE_FF     = 2
-FANOUT_WIRE_FF  = 1
 
 OUTPUT = pathlib.Path(__file__).with_name("cap_dac.spice")
 
@@ -56,18 +53,11 @@ def netlist():
             total += count
 
     lines.append("")
-    lines.append("* dummy pair")
-    lines.append(unit_line("dummy_vref", "vref"))
-    lines.append(unit_line("dummy_vss", "vss"))
+    lines.append("* terminations, one half unit on each reference")
+    lines.append(unit_line("term_vref", "vref"))
+    lines.append(unit_line("term_vss", "vss"))
     total += 2
 
-    lines.append("")
-    lines.append("* estimated wire loads")
-    lines.append(f"cwire_top top vss {TOP_WIRE_FF}f")
-    for bit in reversed(range(BITS)):
-        load = NET_WIRE_FF + FANOUT_WIRE_FF * half_units(bit)
-        lines.append(f"cwire_bh{bit} bh{bit} vss {load}f")
-        lines.append(f"cwire_bl{bit} bl{bit} vss {load}f")
     lines.append(".ends cap_dac")
     lines.append("")
     assert total == 1024, total
