@@ -20,8 +20,6 @@ PULLDOWN_WIDTH_MSB = 2.0      # full VDD drive, a quarter of the pull-up
 PULLUP_WIDTH_MIN  = 0.84
 PULLDOWN_WIDTH_MIN = 0.42
 RANGE_BITS        = (6, 5, 2)   # VREF halves that track the input, 100 half units
-NET_WIRE_FF       = 2
-FANOUT_WIRE_FF    = 1
 
 OUTPUT = pathlib.Path(__file__).with_name("dac_driver.spice")
 
@@ -63,10 +61,6 @@ def netlist():
             lines.append(device(f"p{half}{bit}", plate, pullup_gate, "vref", "vref", PULLUP, pullup, PULLUP_LENGTH))
             lines.append(device(f"n{half}{bit}", plate, gate, "vss", "vss", PULLDOWN, pulldown, PULLDOWN_LENGTH))
 
-    lines.append("")
-    lines.append("* estimated wire loads, inputs")
-    for name in inputs:
-        lines.append(f"cwire_{name} {name} vss {NET_WIRE_FF + FANOUT_WIRE_FF}f")
     lines.append(".ends dac_driver")
     lines.append("")
     return "\n".join(lines)
