@@ -102,6 +102,18 @@ def read_log(path):
     return pathlib.Path(path).read_text(errors="replace")
 
 
+def deck_parameters(deck, names):
+    """Numeric .param values of the run's deck; every name must be present."""
+    text = pathlib.Path(deck).read_text()
+    values = {}
+    for name in names:
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise MeasureError(f"{deck}: no numeric .param {name}")
+        values[name] = float(match.group(1))
+    return values
+
+
 def corner_value(name):
     """A corner value that signoff passes to every script, SIGNOFF_VREF for vref."""
     key = f"SIGNOFF_{name.upper()}"

@@ -5,7 +5,6 @@
 import argparse
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -32,18 +31,6 @@ SWITCH_CELL = "sample_switch"
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-def deck_parameters(deck, names):
-    """Numeric .param values of the run's deck; every name must be present."""
-    text = pathlib.Path(deck).read_text()
-    values = {}
-    for name in names:
-        match = re.search(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise measure.MeasureError(f"{deck}: no numeric .param {name}")
-        values[name] = float(match.group(1))
-    return values
-
-
 def subcircuits(text):
     """Ports and body lines of every .subckt in a netlist."""
     cells, name = {}, None
@@ -165,7 +152,7 @@ def main(argv=None):
     parser.add_argument("--cells", type=pathlib.Path, default=folder / "cells.spice")
     arguments = parser.parse_args(argv)
     try:
-        parameters = deck_parameters(arguments.deck, ("tone_frequency", "tone_vpp", "samples", "vref", "vdd"))
+        parameters = measure.deck_parameters(arguments.deck, ("tone_frequency", "tone_vpp", "samples", "vref", "vdd"))
         cells = subcircuits(arguments.cells.read_text())
         devices = [device for name, nets in SWITCHES.items()
                    for device in transistors(cells, SWITCH_CELL, name, nets)]
