@@ -10,8 +10,4 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * transmission gate
 xswn ref en top vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xswp ref enb top vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-
-* estimated wire loads
-cwire_en en vss 4f
-cwire_enb enb vss 3f
 .ends cal_switch

@@ -12,8 +12,4 @@ xinvp enb en  vdd vdd sky130_fd_pr__pfet_01v8     w=2 l=0.15 ad=0.58 as=0.58 pd=
 * only its resistance over the swing reaches the sample.
 xswn  in  en  out vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 3 kohm peak at ss, -40 C, under 1 ns on bit 6
 xswp  in  enb out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ carries above 1 V at the shortest LVT length
-
-* estimated wire loads
-cwire_en  en  vss 4f
-cwire_enb enb vss 3f
 .ends range_switch
