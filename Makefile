@@ -47,6 +47,10 @@ generated:
 # ------------------------------------------------------------------------------
 layout:
 	$(PYTHON_EXE) layout/comparator.py
+	$(PYTHON_EXE) layout/cap_dac.py
+	$(PYTHON_EXE) layout/dac_driver.py
+	$(PYTHON_EXE) layout/sample_switch.py
+	$(PYTHON_EXE) layout/tgate.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

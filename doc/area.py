@@ -2,12 +2,11 @@
 # ==============================================================================
 # area.py  Block areas, drawn and estimated, as an rst table
 # ==============================================================================
-"""Print the datasheet's area table: the drawn comparator from sign-off, the other blocks estimated."""
+"""Print the datasheet's area table: drawn blocks from sign-off, kit cells estimated."""
 
 import argparse
 import collections
 import json
-import math
 import os
 import pathlib
 import re
@@ -22,25 +21,15 @@ CELL_LEF = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 KIT_CELL = "sky130_fd_sc_hd__"
 
 # ------------------------------------------------------------------------------
-# Kit rules (um), from the kit's KLayout DRC decks
+# Drawn blocks of design/pamsac.spice, each with its own sign-off
 # ------------------------------------------------------------------------------
-CAPM_WIDTH       = 1.0     # capm.1, the unit is drawn at the minimum
-CAPM_SPACE       = 0.84    # capm.2a, units on one bottom plate
-PLATE_SPACE      = 1.2     # capm.2b, between met3 bottom plates
-PLATE_ENCLOSURE  = 0.14    # capm.3, met3 around capm
-ENDCAP           = 0.13    # poly.8
-SOURCE_DRAIN     = 0.29    # contacted source or drain, as the netlists' ad = 0.29 w
-DIFF_SPACE       = 0.27    # difftap.3
-FINGER_WIDTH     = 4.0     # widest finger assumed when folding a device
-
-# ------------------------------------------------------------------------------
-# Blocks of design/pamsac.spice
-# ------------------------------------------------------------------------------
-TRANSISTOR_BLOCKS = (
-    ("sample_switch", "sample switches"),
+DRAWN_BLOCKS = (
+    ("comparator",    "comparator with trim array"),
+    ("cap_dac",       "DAC array sides"),
+    ("dac_driver",    "DAC driver sides"),
+    ("sample_switch", "sample switches with boosters"),
     ("cal_switch",    "calibration switches"),
     ("range_switch",  "range switches"),
-    ("dac_driver",    "DAC drivers"),
 )
 
 
@@ -89,39 +78,8 @@ def top_instances(circuits):
 
 
 # ------------------------------------------------------------------------------
-# Footprints
+# Kit cells
 # ------------------------------------------------------------------------------
-def device_footprint(parameters):
-    """Folded device with its endcaps, contacted diffusions and half a diffusion space around."""
-    width, length = float(parameters["w"]), float(parameters["l"])
-    fingers = math.ceil(width / FINGER_WIDTH)
-    across = width / fingers + 2 * ENDCAP + DIFF_SPACE
-    along = fingers * length + (fingers + 1) * SOURCE_DRAIN + DIFF_SPACE
-    return across * along
-
-
-def transistors(leaves):
-    return [parameters for model, parameters in leaves if "fet_" in model]
-
-
-def capacitors_of(leaves):
-    return [parameters for model, parameters in leaves if "cap_mim" in model]
-
-
-def capacitor_footprint(parameters):
-    """MIM capacitor with its capm.3 enclosure and half the capm.2b spacing around."""
-    margin = 2 * PLATE_ENCLOSURE + PLATE_SPACE
-    return (float(parameters["w"]) + margin) * (float(parameters["l"]) + margin)
-
-
-def capacitor_units(leaves):
-    units = [parameters for model, parameters in leaves if "cap_mim" in model]
-    sizes = {(float(p["w"]), float(p["l"])) for p in units}
-    if sizes != {(CAPM_WIDTH, CAPM_WIDTH)}:
-        raise AreaError(f"cap_dac units of {sorted(sizes)} um, the estimate assumes 1 x 1 um")
-    return len(units)
-
-
 def cell_sizes(path):
     if not path.is_file():
         raise AreaError(f"no kit LEF {path}")
@@ -152,13 +110,15 @@ def logic_cells(verilog):
 # ------------------------------------------------------------------------------
 # Sign-off and flow figures
 # ------------------------------------------------------------------------------
-def drawn_area(report):
+def drawn_figures(report, block):
+    """Area and device count of a drawn block from its sign-off report."""
     if not report.is_file():
         raise AreaError(f"no sign-off report {report}")
     figures = json.loads(report.read_text()).get("figures", {})
-    if "comparator.area_um2" not in figures:
-        raise AreaError(f"{report}: no figure comparator.area_um2")
-    return float(figures["comparator.area_um2"])
+    key = f"{block}.area_um2"
+    if key not in figures:
+        raise AreaError(f"{report}: no figure {key}")
+    return float(figures[key])
 
 
 def flow_areas(work):
@@ -190,7 +150,6 @@ def configured_utilisation():
 # Table
 # ------------------------------------------------------------------------------
 def rows(build):
-    report = build / "signoff/comparator/report.json"
     work = build / "flow"
     verilog = build / "logic/sar_ctrl.v"
     circuits = subcircuits(ROOT / "design")
@@ -198,45 +157,21 @@ def rows(build):
     sizes = cell_sizes(CELL_LEF)
     table, notes = [], []
 
-    # drawn comparator
-    leaves = flatten("comparator", circuits)
-    comparator = drawn_area(report)
-    drawn_footprint = sum(device_footprint(p) for p in transistors(leaves))
-    overhead = comparator / drawn_footprint
-    table.append(("comparator with trim array", f"{len(transistors(leaves))} transistors",
-                  comparator, "extracted layout"))
-    notes.append(f"The comparator's area is sign-off's figure comparator.area_um2 in "
-                 f"{shown(report)}. Its {len(transistors(leaves))} schematic transistors "
-                 f"have {drawn_footprint:,.0f} um2 of device footprint, so its drawn area is "
-                 f"{overhead:.1f} times its footprint, the factor applied to the other transistor blocks.")
-
-    # capacitor arrays
-    units = counts["cap_dac"] * capacitor_units(flatten("cap_dac", circuits))
-    pitch = CAPM_WIDTH + 2 * PLATE_ENCLOSURE + PLATE_SPACE
-    table.append(("capacitor arrays, both sides", f"{units:,} cap_mim_m3_1 units", units * pitch ** 2, "estimate"))
-    notes.append(f"The arrays are {units:,} units of {CAPM_WIDTH:g} x {CAPM_WIDTH:g} um at a pitch of {pitch:.2f} um, "
-                 f"the unit plus twice the capm.3 enclosure of {PLATE_ENCLOSURE} um plus the capm.2b spacing of "
-                 f"{PLATE_SPACE} um between bottom plates, since neighbours of a common-centroid array belong to "
-                 f"different bits. Units sharing one plate could sit at {CAPM_WIDTH + CAPM_SPACE:.2f} um (capm.2a), "
-                 f"{units * (CAPM_WIDTH + CAPM_SPACE) ** 2:,.0f} um2 in all. No routing is added.")
-
-    # switches and drivers
-    for block, label in TRANSISTOR_BLOCKS:
+    # drawn blocks
+    for block, label in DRAWN_BLOCKS:
+        report = build / f"signoff/{block}/report.json"
+        area = drawn_figures(report, block)
+        count = counts[block]
         leaves = flatten(block, circuits)
-        devices = transistors(leaves) * counts[block]
-        capacitors = capacitors_of(leaves) * counts[block]
-        footprint = sum(device_footprint(p) for p in devices)
-        plates = sum(capacitor_footprint(p) for p in capacitors)
-        content = f"{len(devices)} transistors"
-        if capacitors:
-            content += f" and {len(capacitors)} cap_mim_m3_1"
-        table.append((f"{label}, {counts[block]} of them", content, footprint * overhead + plates, "estimate"))
-    notes.append(f"A transistor's footprint is (W/n + 2 x {ENDCAP} + {DIFF_SPACE}) x "
-                 f"(n L + (n + 1) x {SOURCE_DRAIN} + {DIFF_SPACE}) um2, with n = ceil(W / {FINGER_WIDTH:g} um) "
-                 f"fingers, the poly.8 endcap, a contacted source or drain of {SOURCE_DRAIN} um and the "
-                 f"difftap.3 spacing, and each transistor block is its footprint times {overhead:.1f}. "
-                 f"A block's MIM capacitors (the boosters' own) add their plates with the capm.3 enclosure "
-                 f"and the capm.2b spacing.")
+        devices = sum(1 for model, _ in leaves if "fet_" in model)
+        capacitors = sum(1 for model, _ in leaves if "cap_mim" in model)
+        content = ", ".join(part for part in (f"{devices} transistors" if devices else "",
+                                              f"{capacitors:,} cap_mim_m3_1" if capacitors else "") if part)
+        table.append((f"{label}, {count} of {area:,.0f} um2", content + " each", count * area, "extracted layout"))
+    notes.append("Each drawn block's area is sign-off's figure BLOCK.area_um2 in "
+                 f"{shown(build / 'signoff')}/BLOCK/report.json, times its instances in design/pamsac.spice. "
+                 "The N side's array and drivers are the P side's cells, to be placed mirrored about the "
+                 "comparator's axis when the top level is drawn.")
 
     # kit cells outside the controller
     flow = flow_areas(work)

@@ -64,3 +64,20 @@ track bench's 228-sample record is needed only for the harmonics at ss;
 the stress, junction and break-before-make rows at tt and ff could be read
 from a shorter record that still reaches both input peaks in the track and
 hold phases, which is the next step to try.
+
+4 The drawn array, drivers and switches
+---------------------------------------
+
+The array's extraction and one converter run at ss were timed alone before
+the array was listed in signoff/pamsac.toml. ``signoff extract`` took 2.2 s
+of wall time for one array side (1,156 capm units with the dummy ring, 231
+coupling capacitors), and 1.7 to 2.1 s for each of the other drawn blocks.
+The converter run at ss with the extracted array and the extracted
+comparator (``signoff sim signoff/pamsac.toml adc --corner ss``, the other
+blocks still schematic) took 43.9 minutes of wall time with its two
+ngspice runs side by side, 2,590 and 2,601 s of transient time each
+(43.4 CPU-minutes, the figure that the bench prints), on a machine that
+carried four or five other runs. The converter runs of the CI run of commit
+918d4a6 took 47.4 to 53.5 CPU-minutes with the typed array, so the
+extracted array adds no time that shows above the machine's load. The
+extracted blocks were then listed.
