@@ -354,3 +354,28 @@ def test_reference_without_spice_folder_fails(tmp_path):
     (tmp_path / "offset.sp").write_text(f"* deck\n.include {bench.HERE / 'offset.meas'}\n.end\n")
     with pytest.raises(measure.MeasureError):
         accept.reference_run(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Probes into drawn cells
+# ------------------------------------------------------------------------------
+DECK_LINES = ["xswp inp topp en vdd vss sample_switch   $ booster inside",
+              ".ic v(xswp.xboost.top)={vcm+vdd} v(topp)={vcm}"]
+SCHEMATIC = """.subckt sample_switch in out en vdd vss
+xboost in gate en enb vdd vss bootstrap
+.ends
+"""
+EXTRACTED = """.subckt sample_switch in out en vdd vss
+X0 xboost_top xboost_bottom sky130_fd_pr__cap_mim_m3_1 l=20 w=20
+.ends
+"""
+
+
+@pytest.mark.parametrize("netlist, expected", [
+    (SCHEMATIC, ".ic v(xswp.xboost.top)={vcm+vdd} v(topp)={vcm}"),
+    (EXTRACTED, ".ic v(xswp.xboost_top)={vcm+vdd} v(topp)={vcm}"),
+])
+def test_initial_conditions_follow_the_simulated_netlist(tmp_path, netlist, expected):
+    path = tmp_path / "cells.spice"
+    path.write_text(netlist)
+    assert bench.simulated_names(DECK_LINES, path)[1] == expected
