@@ -852,20 +852,95 @@ enob_cold, a stretch row before the sample switch was bootstrapped, is now a bin
      - reported
      - -5.35 to +5.91 LSB (transistors, extracted comparator); 3.19 uA at tt (transistors)
 
-9 Area
-======
+9 Layout and area
+=================
 
-The comparator with its trim array is drawn by layout/comparator.py. Its area in the sign-off run of commit
-918d4a6 is 2,256 um2 (21.7 x 101.2 um), with 456 fF of extracted wiring (design failure note on the
-comparator's layout, section 6). The preamplifier's input pair is
-placed in common centroid with a dummy at both ends, the latch pairs are mirror symmetric, and each trim unit
-on one preamplifier output has its twin at the mirrored place on the other. The other blocks are not drawn
-yet.
+Every analog block is drawn by a short klayout.db script in layout/. The array sides, their drivers and the
+cal and range switches are each checked by a configuration of kind analog of their own (DRC in the kit's
+KLayout deck and Magic's rules, LVS by Magic and Netgen, extraction), and are simulated from Magic's
+extracted netlist, capacitance only, in every bench that holds them, as the comparator is. The sample switch
+with its booster is drawn too, and passed its own configuration alone at commit c8d663e, but it is simulated
+from its schematic with estimated wire loads: on its extraction the project row switch_stress read 0.118 V
+at ss, -40 C against 0.1 V in the CI run of commit dcff92b (design failure note on the sample switch's
+layout). The figures of sections 5 to 8 are from the CI run of commit 918d4a6, before any of these blocks was
+drawn, and have not been taken again on the drawn blocks by a green CI run. The range timing and the clock
+and sample buffers are kit cells, simulated from the kit's own layouts, with estimated wires between the
+range timing's cells. The top level is not drawn yet, so the wiring between blocks keeps its estimated loads
+in design/pamsac.spice.
+
+The array side (layout/cap_dac.py) holds its 1,024 half units in 32 rows of 32 at a pitch of 2.5 by 3.0 um,
+with the capm gaps of 1.5 um that keep each bottom plate 1.34 um from its neighbours' capm. Rows k and 31 - k
+hold the same net, so bits 8 to 6 fill whole pairs of rows with their centroid at the centre. Bit 5 takes
+one side of one row and the other side of the mirrored row, and bits 4 to 0 and the two terminations fill
+the two centre rows in runs mirrored through the centre, with the single units of bit 0 and the
+terminations on the four centre places. A ring of 132 dummy units, both plates on the ring's metal 3,
+surrounds the array. The top plates are joined by metal 4 strips over each row of capm and a spine beside
+the last column. Each bottom plate drops through a via2 to a metal 2 track in the gap below its row, which
+runs under no top-plate wiring to a metal 3 bit line beside the array. The bit lines leave the array's
+bottom edge in the order of the drivers' outputs. The N side is the same cell.
+
+The drivers (layout/dac_driver.py) stand one column a bit half in that order, the pull-ups in an n-well on
+VREF and the pull-downs in a ptap ring. The sample switch and its booster (layout/sample_switch.py) are one
+cell, with the pfets that ride on the boosted net in an n-well of their own under the 20 by 20 um
+capacitor. The cal and range switches (layout/tgate.py) are transmission gates with their enable
+inverters, the LVT devices drawn in wide fingers because the kit's LVT models raise a narrow finger's
+threshold.
+
+The table below gives each drawn block's own row from its configuration in the CI run of commit dcff92b.
+Each figure comes from the block's extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 14 10 12
+
+   * - Block
+     - Row
+     - Limit
+     - Figure
+     - Corner
+   * - comparator
+     - decision_delay: decision delay at +-0.9 mV through 1 kohm onto 2.7 pF
+     - at most 12 ns
+     - 5.02 ns
+     - ss, -40 C
+   * - cap_dac
+     - bit_weight_error: largest bit-weight error, VREF half on one side and ground half on the other
+     - at most 0.5 LSB
+     - 0.096 LSB
+     - tt
+   * - dac_driver
+     - driver_settling: largest residual of any bit half 25 ns after its input edge, array's MIM loads
+     - at most 0.1 LSB
+     - 0.0089 LSB
+     - ss, -40 C
+   * - sample_switch
+     - switch_harmonics: sampled-error harmonics of the pair on the top-plate load, 31 samples of a 483.9 kHz full-scale tone
+     - at most 0.2 mV
+     - 0.085 mV
+     - ss, 85 C
+   * - cal_switch
+     - cal_residual: differential top-plate kick left half a clock period later
+     - at most 0.65%
+     - 0.32%
+     - ss, -40 C
+   * - range_switch
+     - range_tracking: largest time constant of the bit-6 range half behind its input
+     - at most 1 ns
+     - 0.81 ns
+     - ss, -40 C
+
+The array row sets the bit weights' systematic error against the model_dnl budget of 1 LSB, half of it
+left to mismatch. The extracted array couples 0.19 fF a unit from the top-plate strips to each unit's own
+plate, the same for every unit, and 51 fF from the top plate to the substrate, so the top plate passes
+97.8% of a bottom-plate step at tt (array bench, the same run). The sample switch's fingers put 2.4 fF
+between its input and its output. Held through a conversion, that coupling moves each top plate by 0.08% of
+its input's change, up to about 0.8 LSB by the last decision on the specification's near-Nyquist tone. The
+track bench reads the sample before the switch opens and the model leaves this feedthrough out, so it is
+listed in signoff/pending.
 
 The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
-the CI run of commit 918d4a6, with the netlists of design/ at that commit. Only the comparator's figure is
-extracted from a layout. The controller's figure is the die of the OpenROAD flow's placed and routed layout,
-and the other figures are estimates from the blocks' devices and kit cells.
+the CI run of commit dcff92b. Drawn blocks take sign-off's area figures, and the controller takes the die of
+the OpenROAD flow's placed and routed layout where the flow ran.
 
 .. list-table::
    :header-rows: 1
@@ -875,30 +950,30 @@ and the other figures are estimates from the blocks' devices and kit cells.
      - Devices
      - Area (um2)
      - Source
-   * - comparator with trim array
-     - 180 transistors
+   * - comparator with trim array, 1 of 2,256 um2
+     - 180 transistors each
      - 2,256
      - extracted layout
-   * - capacitor arrays, both sides
-     - 2,048 cap_mim_m3_1 units
-     - 12,596
-     - estimate
-   * - sample switches, 2 of them
-     - 34 transistors and 2 cap_mim_m3_1
-     - 2,410
-     - estimate
-   * - calibration switches, 2 of them
-     - 8 transistors
-     - 456
-     - estimate
-   * - range switches, 6 of them
-     - 24 transistors
-     - 1,065
-     - estimate
-   * - DAC drivers, 2 of them
-     - 72 transistors
-     - 1,580
-     - estimate
+   * - DAC array sides, 2 of 11,761 um2
+     - 1,024 cap_mim_m3_1 each
+     - 23,521
+     - extracted layout
+   * - DAC driver sides, 2 of 738 um2
+     - 36 transistors each
+     - 1,476
+     - extracted layout
+   * - sample switches with boosters, 2 of 965 um2
+     - 17 transistors, 1 cap_mim_m3_1 each
+     - 1,930
+     - extracted layout
+   * - calibration switches, 2 of 137 um2
+     - 4 transistors each
+     - 273
+     - extracted layout
+   * - range switches, 6 of 111 um2
+     - 4 transistors each
+     - 665
+     - extracted layout
    * - range timing
      - 13 kit cells
      - 177
@@ -913,33 +988,34 @@ and the other figures are estimates from the blocks' devices and kit cells.
      - placed and routed
    * - total
      -
-     - 27,562
+     - 37,322
      - sum of the rows
 
-The comparator's area is sign-off's figure comparator.area_um2 in build/signoff/comparator/report.json. Its
-180 schematic transistors have 215 um2 of device footprint, so its drawn area is 10.5 times its footprint, the
-factor applied to the other transistor blocks.
-
-The arrays are 2,048 units of 1 x 1 um at a pitch of 2.48 um, the unit plus twice the capm.3 enclosure of 0.14
-um plus the capm.2b spacing of 1.2 um between bottom plates, since neighbours of a common-centroid array
-belong to different bits. Units sharing one plate could sit at 1.84 um (capm.2a), 6,934 um2 in all. No routing
-is added.
-
-A transistor's footprint is (W/n + 2 x 0.13 + 0.27) x (n L + (n + 1) x 0.29 + 0.27) um2, with n = ceil(W / 4
-um) fingers, the poly.8 endcap, a contacted source or drain of 0.29 um and the difftap.3 spacing, and each
-transistor block is its footprint times 10.5. A block's MIM capacitors (the boosters' own) add their plates
-with the capm.3 enclosure and the capm.2b spacing.
+Each drawn block's area is sign-off's figure BLOCK.area_um2 in build/signoff/BLOCK/report.json, times its instances in design/pamsac.spice. The N side's array and drivers are the P side's cells, to be placed mirrored about the comparator's axis when the top level is drawn.
 
 Kit cells outside the controller take their LEF areas over the placed controller's utilisation of 56%.
 
-The controller's 298 kit cells of build/logic/sar_ctrl.v have 2,407 um2 of LEF area. The OpenROAD flow
-synthesises the same source itself and places 409 instances with taps and buffers, 3,561 um2 of cells in a
-core of 6,386 um2 and a die of 6,986 um2 (build/flow), the die being the figure in the table.
+The controller's 298 kit cells of build/logic/sar_ctrl.v have 2,407 um2 of LEF area. The OpenROAD flow synthesises the same source itself and places 409 instances with taps and buffers, 3,561 um2 of cells in a core of 6,386 um2 and a die of 6,986 um2 (build/flow), the die being the figure in the table.
 
 The total leaves out the wiring between blocks and the floorplan.
 
-The drawn comparator is shown below a quarter turn clockwise, with the trim array's p drivers in their own
-n-well and the trim units on the left and the latch's p-channel rows in their n-well on the right
-(doc/comparator_layout.png, drawn by doc/figures.py from build/layout/comparator.gds of the same run).
+The drawn blocks are shown below, each from its own script's ``--png`` picture of the same build: the
+comparator (doc/comparator_layout.png, drawn by doc/figures.py a quarter turn clockwise), an array side,
+the driver side, the sample switch with its booster, and the cal and range switches.
 
 .. image:: comparator_layout.png
+
+.. image:: cap_dac_layout.png
+   :width: 45%
+
+.. image:: dac_driver_layout.png
+   :width: 45%
+
+.. image:: sample_switch_layout.png
+   :width: 20%
+
+.. image:: cal_switch_layout.png
+   :width: 12%
+
+.. image:: range_switch_layout.png
+   :width: 12%

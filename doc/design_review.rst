@@ -324,3 +324,37 @@ The attempt was rerun from its commits, and the table below keeps each finding w
      - Measured first: the kit's models load in about 2 s of a run, a lumped array would change the die,
        and 88 uV brackets would spend the acceptance's margin, so none was taken; the time is recorded.
      - CI wall time and the slowest model run in the README
+
+6 Findings on the drawn array
+=============================
+
+The plan's step that draws the array, its drivers and the switches was read against the design before it was
+drawn. The table below keeps the two findings on that step with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The dac_bits_swapped fault retypes only design/cap_dac.spice, but a drawn array is simulated from its
+       extraction, so model_dnl would stay near its clean figure and the fault would go uncaught.
+     - serious
+     - The patch makes the same exchange of bits 6 and 7 in the array's layout script (the pairs of rows
+       that hold them), and its build step reruns the netlist script and ``make layout``, so LVS still
+       matches and the extracted weights carry the slip. A second planted fault draws one unit of bit 8 on
+       bit 7's bottom plate in the layout script only.
+     - faults check on model_dnl (pamsac.toml); lvs fault in cap_dac.toml
+   * - N4
+     - CI takes about an hour, the converter runs set its critical path, and the drawn array adds its
+       extraction and coupling to every converter, model, cal and noise run.
+     - serious
+     - The array's extraction (2.2 s) and one converter run at ss with the extracted array (43.9 minutes,
+       43.4 CPU-minutes, against 53.5 with the typed array) were timed alone before the blocks were listed
+       (design failure note on CI time, section 4). CI with every block extracted took 5,550 s at commit
+       dcff92b, so it stays above the hour on 8 cores; it is listed in signoff/pending.
+     - CI wall time and the slowest runs in the README; signoff/pending

@@ -81,3 +81,10 @@ carried four or five other runs. The converter runs of the CI run of commit
 918d4a6 took 47.4 to 53.5 CPU-minutes with the typed array, so the
 extracted array adds no time that shows above the machine's load. The
 extracted blocks were then listed.
+
+The CI run of commit dcff92b, with every drawn block extracted and the track
+bench's time-out raised to 60 minutes a run, took 5,550 s of wall time. Its
+first attempt at commit 1a33671 took 4,340 s but is no measure of it: the
+model runs failed at once on an initial condition inside the flat extracted
+sample switch, and the track runs stopped at the default 30 minutes.
+

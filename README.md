@@ -9,8 +9,9 @@ word that switches MOS capacitance onto one preamplifier output or the other, tr
 offset. That capacitive trim array is the technique of this design. The VREF halves of bits 6, 5 and 2 are
 range units: their bottom plates follow their own side's input while tracking and return to VREF after the
 sample, so the array spans the full 1.8 Vpp input despite the top-plate parasitic. The comparator with its
-trim array, the DAC array, its drivers and the sample, calibration and range switches are drawn (layout/),
-and every bench simulates their extracted netlists.
+trim array, the DAC array, its drivers and the sample, calibration and range switches are drawn (layout/).
+Every bench simulates the extracted comparator, array, drivers and cal and range switches; the sample switch
+is simulated from its schematic until its extraction meets switch_stress (signoff/pending).
 
 ```
           1k                                                       VREF (0.9 V, 50 ohm)
@@ -33,6 +34,15 @@ and every bench simulates their extracted netlists.
 ```
 
 ## Results
+
+The CI run of commit dcff92b (2026-12-26), with every drawn block extracted, took 5,550 s on 8 cores: the
+six drawn blocks' configurations ended in SIGNOFF PASS (array bit-weight error 0.096 LSB at tt, driver
+residual 0.0089 LSB, sample switch pair 0.085 mV, cal switch 0.32%, range switch 0.81 ns, comparator
+5.02 ns), and signoff/pamsac.toml met 43 of 44 specification items with faults 3 of 3 caught, but
+switch_stress read 0.118 V at ss, -40 C on the extracted sample switch against 0.1 V (SIGNOFF FAIL). The
+sample switch was therefore taken back to its schematic in the converter's benches (design failure note on
+the sample switch's layout). No CI run has been made on that state, so the table below is still the last
+green run's.
 
 The figures below come from `.ci/run` on a clean clone of commit 918d4a6 (2026-12-26), which ran `signoff
 run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/pamsac.toml (SIGNOFF PASS, 44 of 44
@@ -133,6 +143,6 @@ Magic, Netgen, KLayout and the OpenROAD flow scripts with the sky130hd platform,
 | rtl/ | `sar_ctrl.sv`, the controller |
 | flow/ | synthesis onto sky130_fd_sc_hd (`synth.py`, which types the SPICE netlist) and the OpenROAD flow (`run.sh`) |
 | sim/BENCH/ | each bench's `tran.spi` (stimulus, which includes the measures), `tran.meas` (measures) and `tran.py` (post-processing), all sharing `sim/measure.py`; `sim/crossings.toml` adds the skewed corners; `sim/model/accept.py` and `sim/cal/shifted.py` set the model's and the converter's searches beside the cal deck's, outside CI |
-| signoff/ | the locked limits, `pamsac.toml`, one configuration of kind analog a drawn block (`comparator.toml`, `cap_dac.toml`, `dac_driver.toml`, `sample_switch.toml`, `cal_switch.toml`, `range_switch.toml`), `pending` |
+| signoff/ | the locked limits, `pamsac.toml`, one configuration of kind analog a drawn block (`comparator.toml`, `cap_dac.toml`, `dac_driver.toml`, `cal_switch.toml`, `range_switch.toml`; the sample switch's returns with its fix), `pending` |
 | tests/ | pytest of the measurement code, with its inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | doc/ | datasheet, design review table, design failure notes, and the scripts that draw its plots and tables (`figures.py`, `tables.py`, `area.py`) |
