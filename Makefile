@@ -37,10 +37,12 @@ generated:
 	$(PYTHON) design/dac_driver.py --output build/generated/dac_driver.spice
 	$(PYTHON) sim/sequence/sequence.py --output build/generated/sequence.spi \
 	    --measures build/generated/sequence.meas
+	$(PYTHON) sim/edges/edges.py --output build/generated/edges.spi
 	cmp build/generated/cap_dac.spice design/cap_dac.spice
 	cmp build/generated/dac_driver.spice design/dac_driver.spice
 	cmp build/generated/sequence.spi sim/sequence/tran.spi
 	cmp build/generated/sequence.meas sim/sequence/tran.meas
+	cmp build/generated/edges.spi sim/edges/tran.spi
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -10,7 +10,7 @@ xcap   top    bottom sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.79 pF at cap low
 * hold falls slowly, so bottom stays at vss until the lift has charged the
 * gate, and rises fast, so bottom follows the gate down at the sampling edge.
 xholdn hold   en    vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.12 as=0.12 pd=1.42  ps=1.42    $ slow fall, about 1 ns
-xholdp hold   en    vdd    vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ fast rise into holdc
+xholdp hold   en    vdd    vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ bottom, and top with it, falls before the release pulls upper down
 xholdc vss    hold  vss    vss sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58    $ 60 fF, keeps the en edge from kicking hold below vss
 
 * charge to vdd while open
@@ -33,13 +33,4 @@ xpassp pass   en    vdd    vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=
 xoffa  gate   top   upper  vss sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58    $ twice the enable device, off the current limit
 xoffb  upper  vdd   lower  vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ small overdrive keeps lower near vdd - Vt
 xoffn  lower  enb   vss    vss sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58    $ sets the fall, 0.34 ns to off at ss
-
-* estimated wire loads
-cwire_gate   gate   vss 7f
-cwire_top    top    vss 6f
-cwire_bottom bottom vss 7f
-cwire_pass   pass   vss 6f
-cwire_hold   hold   vss 6f
-cwire_upper  upper  vss 4f
-cwire_lower  lower  vss 4f
 .ends bootstrap

@@ -13,8 +13,4 @@ xboost in gate en enb vdd vss bootstrap
 * transmission gate
 xswn in gate out vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ tracks the step to 0.01 LSB with a third less junction than 32 um
 xswp in enb  out vdd sky130_fd_pr__pfet_01v8_lvt w=1  l=0.35 ad=0.29 as=0.29 pd=2.58  ps=2.58    $ the nfet carries the whole swing; 4 um read more harmonics
-
-* estimated wire loads
-cwire_en  en  vss 8f
-cwire_enb enb vss 4f
 .ends sample_switch

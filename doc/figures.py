@@ -231,7 +231,7 @@ def model_spectrum(spec, output):
 
 # plots drawn from the run's spec folder
 FIRST_TRACES = ("v(cal_done)", "v(xdut.sample)", "v(srcp)", "v(xdut.topp)", "v(xdut.xsamplep.gate)",
-                "v(xdut.xsamplep.xboost.top)", "v(xdut.xsamplep.xboost.bottom)")
+                "v(xdut.xsamplep.xboost_top)", "v(xdut.xsamplep.xboost_bottom)")
 
 
 def first_conversion(spec, output, before=0.4e-6, after=1.2e-6):
@@ -253,8 +253,8 @@ def first_conversion(spec, output, before=0.4e-6, after=1.2e-6):
     for name, label in (("v(cal_done)", "CAL_DONE"), ("v(xdut.sample)", "sample")):
         logic.plot(micro, traces[name][shown], linewidth=0.9, label=label)
     for name, label in (("v(xdut.xsamplep.gate)", "boosted gate"),
-                        ("v(xdut.xsamplep.xboost.top)", "booster top"),
-                        ("v(xdut.xsamplep.xboost.bottom)", "booster bottom"),
+                        ("v(xdut.xsamplep.xboost_top)", "booster top"),
+                        ("v(xdut.xsamplep.xboost_bottom)", "booster bottom"),
                         ("v(srcp)", "input P"), ("v(xdut.topp)", "top plate P")):
         analog.plot(micro, traces[name][shown], linewidth=0.9, label=label)
     logic.set_ylabel("V")

@@ -91,7 +91,7 @@ CAP_MARGIN   = 0.50     # n ring to the met3 of top
 # are merged by LVS.
 SWITCH_N   = (4.8, 0.15, ["in", "out", "in", "out", "in", "out"], ["gate"] * 5, "lvt")   # xswn, 24 um
 SWITCH_P   = (1.0, 0.35, ["in", "out"], ["enb"], "lvt")                                  # xswp
-INVERTER_P = (2.0, 0.15, ["hold", "vdd", "enb", "vdd"], ["en", "en", "en"])              # xholdp, xinvp
+INVERTER_P = (2.0, 0.15, ["vdd", "hold", "vdd", "enb", "vdd"], ["en"] * 4)              # xholdp, xinvp
 PASS_P     = (1.0, 0.15, ["pass", "vdd"], ["en"])                                        # xpassp
 INPUT_N    = (2.0, 0.15, ["bottom", "in"], ["gate"])                                     # xinput
 CHARGE_N   = (2.0, 0.15, ["bottom", "vss", "bottom"], ["hold", "hold"])                  # xchgn

@@ -2,8 +2,8 @@
 # Makefile  Benches at the typical, slow and fast corners
 # ==============================================================================
 CONFIG   := signoff/pamsac.toml
-BENCHES  := adc cal trim resolve sequence noise track settle model logic flow
-BLOCKS   := cap_dac:array dac_driver:driver cal_switch:calswitch range_switch:rangeswitch
+BENCHES  := adc cal trim resolve sequence noise track edges settle model logic flow
+BLOCKS   := cap_dac:array dac_driver:driver sample_switch:switch cal_switch:calswitch range_switch:rangeswitch
 CROSSING := sim/crossings.toml
 
 .PHONY: typical slow fast crossings

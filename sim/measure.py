@@ -24,6 +24,84 @@ class MeasureError(Exception):
 
 
 # ------------------------------------------------------------------------------
+# Switch devices
+# ------------------------------------------------------------------------------
+def subcircuits(text):
+    """Ports and body lines of every .subckt in a netlist."""
+    cells, name = {}, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1]
+            cells[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][1].append(words)
+    return cells
+
+
+def transistors(cells, cell, path, nets):
+    """Every MOS device below one instance: name, kind and its drain, gate, source and body traces.
+
+    A net is named as ngspice saves it, v(path.node) inside and v(net) on a
+    port; the ground net 0 is None. Capacitors and wire loads carry no
+    junction or gate and are passed over.
+    """
+    if cell not in cells:
+        raise MeasureError(f"subcircuit {cell} not in the netlist")
+    ports, body = cells[cell]
+    found = []
+
+    def trace(node):
+        net = nets[node] if node in nets else f"{path}.{node}"
+        return None if net == "0" else f"v({net})"
+
+    for words in body:
+        if not words[0].lower().startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        if model in cells:
+            inner = dict(zip(cells[model][0], [nets.get(node, f"{path}.{node}") for node in nodes]))
+            if len(inner) != len(cells[model][0]):
+                raise MeasureError(f"{path}.{words[0]}: port count differs from {model}")
+            found += transistors(cells, model, f"{path}.{words[0]}", inner)
+        elif "fet" in model:
+            if len(nodes) != 4:
+                raise MeasureError(f"{path}.{words[0]}: a MOS device needs four nodes")
+            kind = "p" if "pfet" in model else "n"
+            found.append((f"{path}.{words[0]}", kind, [trace(node) for node in nodes]))
+        elif "cap_mim" not in model:
+            raise MeasureError(f"{path}.{words[0]}: unknown device {model}")
+    return found
+
+
+def device_voltages(devices, waves, vdd):
+    """Largest |Vgs|, |Vgd| or |Vds| less vdd, and the largest junction forward bias (V)."""
+    stress, junction = -np.inf, -np.inf
+    for name, kind, nodes in devices:
+        try:
+            drain, gate, source, body = np.broadcast_arrays(*(0.0 if node is None else waves[node]
+                                                              for node in nodes))
+        except KeyError as error:
+            raise MeasureError(f"{name}: trace {error} not saved") from error
+        across = np.maximum.reduce([np.abs(gate - source), np.abs(gate - drain), np.abs(drain - source)])
+        stress = max(stress, np.max(across) - vdd)
+        forward = (body - np.minimum(drain, source)) if kind == "n" else (np.maximum(drain, source) - body)
+        junction = max(junction, np.max(forward))
+    if not devices:
+        raise MeasureError("no MOS device found in the switches")
+    return {"stress_v": stress, "junction_v": junction}
+
+
+def switch_traces(devices):
+    """Traces that the device voltages need."""
+    return sorted({node for _, _, nodes in devices for node in nodes if node is not None})
+
+
+# ------------------------------------------------------------------------------
 # Raw files and logs
 # ------------------------------------------------------------------------------
 def read_raw(path, names):

@@ -90,11 +90,12 @@ cl_trim0 trim0    0 20f
 
 .control
 set num_threads=1
+* booster nets under the names of the extracted switch
 save v(rst_n) v(done) v(cal_done) v(xdut.sample) v(srcp) v(srcn) i(vdd) i(vref)
 + v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 + v(xdut.topp) v(xdut.topn) v(xdut.cmp) v(xdut.cmp_clk_buf)
-+ v(xdut.xsamplep.gate) v(xdut.xsamplep.xboost.top) v(xdut.xsamplep.xboost.bottom) v(xdut.range)
++ v(xdut.xsamplep.gate) v(xdut.xsamplep.xboost_top) v(xdut.xsamplep.xboost_bottom) v(xdut.range)
 run
 .endc
 

@@ -19,6 +19,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "sim"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import decks  # noqa: E402
 import measure  # noqa: E402
 from converter import SWITCHED, TRIM_BITS, Blocks, calibrate  # noqa: E402
 import records  # noqa: E402
@@ -80,15 +81,6 @@ def circuit_lines(deck):
     raise BenchError(f"{deck} has no measures to stop at")
 
 
-def set_parameter(lines, name, value):
-    pattern = re.compile(rf"^\.param\s+{name}\s*=")
-    found = [index for index, line in enumerate(lines) if pattern.match(line)]
-    if len(found) != 1:
-        raise BenchError(f"the deck sets .param {name} {len(found)} times, not once")
-    lines[found[0]] = f".param {name} = {value}"
-    return lines
-
-
 def dac_deck(header, netlist):
     lines = circuit_lines(HERE / "tran.spi")
     return "\n".join(["* PAMSAC model bench, DAC steps", f".include {header}", f".include {netlist}",
@@ -137,8 +129,8 @@ def offset_deck(header, netlist):
 def track_deck(header, netlist):
     lines = circuit_lines(TRACK_DECK)
     lines = [line for line in lines if not re.match(r"^\.(tran|save|options)\b", line.lower())]
-    lines = set_parameter(lines, "samples", TRACK_PHASES)
-    lines = set_parameter(lines, "conversion_cycles", f"{{{TRACK_STRIDE}*fclk/({TRACK_PHASES}*tone_frequency)}}")
+    lines = decks.set_parameter(lines, "samples", TRACK_PHASES)
+    lines = decks.set_parameter(lines, "conversion_cycles", f"{{{TRACK_STRIDE}*fclk/({TRACK_PHASES}*tone_frequency)}}")
 
     # Keep reltol at 1e-4 and the cap at 20 ns. With the booster, 2e-4 moves
     # the harmonics by 0.013 mV at ss -40 C, and a 50 ns cap saves no time.

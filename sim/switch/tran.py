@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# tran.py  Sampled error of the switch bench
+# tran.py  Sampled error and device voltages of the switch bench
 # ==============================================================================
 import argparse
 import os
@@ -13,6 +13,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
 
 TRACES = ["v(en)", "v(topp)", "v(topn)", "v(srcp)", "v(srcn)"]
+
+# switch instances of the deck, with the nets on their ports
+SWITCHES = {"xswp": {"in": "inp", "out": "topp", "en": "en", "vdd": "vdd", "vss": "0"},
+            "xswn": {"in": "inn", "out": "topn", "en": "en", "vdd": "vdd", "vss": "0"}}
+SWITCH_CELL = "sample_switch"
 
 
 def switch_figures(time, waves, parameters, fclk):
@@ -33,11 +38,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="switch bench post-processing")
     parser.add_argument("--raw", type=pathlib.Path, default=folder / "switch.raw")
     parser.add_argument("--deck", type=pathlib.Path, default=folder / "run.sp")
+    parser.add_argument("--cells", type=pathlib.Path, default=folder / "cells.spice")
     arguments = parser.parse_args(argv)
     try:
-        parameters = measure.deck_parameters(arguments.deck, ("tone_cycles", "samples", "tone_vpp", "conversion_cycles"))
-        time, waves = measure.read_raw(arguments.raw, TRACES)
+        parameters = measure.deck_parameters(arguments.deck,
+                                             ("tone_cycles", "samples", "tone_vpp", "conversion_cycles", "vdd"))
+        cells = measure.subcircuits(arguments.cells.read_text())
+        devices = [device for name, nets in SWITCHES.items()
+                   for device in measure.transistors(cells, SWITCH_CELL, name, nets)]
+        time, waves = measure.read_raw(arguments.raw, sorted(set(TRACES + measure.switch_traces(devices))))
         figures = switch_figures(time, waves, parameters, measure.corner_value("fclk"))
+        figures.update(measure.device_voltages(devices, waves, parameters["vdd"]))
     except (measure.MeasureError, OSError) as error:
         print(f"switch: {error}", file=sys.stderr)
         return 1

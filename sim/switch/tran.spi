@@ -74,7 +74,11 @@ xloadn2 0 topn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=
 .param max_step = 5n
 .options reltol=1e-4 method=gear
 .tran 1n {stop} 0 {max_step}
-.save v(topp) v(topn) v(en) v(srcp) v(srcn)
+.save v(topp) v(topn) v(en) v(srcp) v(srcn) v(inp) v(inn) v(vdd)
+.save v(xswp.enb) v(xswp.gate) v(xswp.xboost.top) v(xswp.xboost.bottom) v(xswp.xboost.pass)
+.save v(xswp.xboost.hold) v(xswp.xboost.upper) v(xswp.xboost.lower)
+.save v(xswn.enb) v(xswn.gate) v(xswn.xboost.top) v(xswn.xboost.bottom) v(xswn.xboost.pass)
+.save v(xswn.xboost.hold) v(xswn.xboost.upper) v(xswn.xboost.lower)
 
 .include tran.meas
 .end

@@ -21,6 +21,7 @@
 .param track_start       = 10n
 .param track_end         = {track_start+track}
 .param tone_start        = {2*conversion}
+.param tone_delay        = 0                $ tone start after the step, set by the edges bench
 .param stop              = {(samples+2)*conversion}
 
 * supplies
@@ -33,8 +34,8 @@ vstepp stepp  0      pwl(0 {vcm+step_vpp/4} {conversion} {vcm+step_vpp/4} {conve
 +                        {tone_start} {vcm-step_vpp/4} {tone_start+tedge} {vcm})
 vstepn stepn  0      pwl(0 {vcm-step_vpp/4} {conversion} {vcm-step_vpp/4} {conversion+tedge} {vcm+step_vpp/4}
 +                        {tone_start} {vcm+step_vpp/4} {tone_start+tedge} {vcm})
-vtonep srcp   stepp  sin(0 {tone_vpp/4} {tone_frequency} {tone_start})
-vtonen srcn   stepn  sin(0 {-tone_vpp/4} {tone_frequency} {tone_start})
+vtonep srcp   stepp  sin(0 {tone_vpp/4} {tone_frequency} {tone_start+tone_delay})
+vtonen srcn   stepn  sin(0 {-tone_vpp/4} {tone_frequency} {tone_start+tone_delay})
 rinp   srcp   inp    {rin}
 rinn   srcn   inn    {rin}
 
