@@ -559,10 +559,10 @@ through the same header and netlists as every other bench, with the comparator e
      - Circuit
      - Figures taken
    * - DAC steps (tran.spi)
-     - both arrays as typed by design/cap_dac.py with their drivers, switches off, comparator inputs as
-       load; each half of each side swings by VREF in its own slot, then a known charge enters each plate
+     - both arrays as extracted with their drivers, switches off, comparator inputs as load; each half of
+       each side swings by VREF in its own slot, then a known charge enters each plate
      - settled top-plate step of every half, its unsettled share 33.7 ns after the edge, top-plate
-       capacitance
+       capacitance, and with it the share of the sample switch's input-to-output capacitance
    * - Offset and trim (offset.meas on the cal bench's circuit)
      - switches, arrays, drivers and comparator; threshold searches through the sample switches
      - threshold at words 32, 33, 34, 36, 40, 48 and 0 (so each trim bit's step about word 32), and the
@@ -581,7 +581,10 @@ side found higher and raises one ground half on the other, by the measured steps
 plus side is higher when the plate difference, less the unsettled part of the last step and plus a
 Gaussian draw of the comparator noise, exceeds the comparator's threshold at the trim word. kT/C noise of
 each plate's measured capacitance is added at the sampling instant, and the track's gain error and
-harmonics at the tone's phase are added to the input. Calibration runs the controller's search on the
+harmonics at the tone's phase are added to the input. While the switch is open its input-to-output
+capacitance (the extraction's coupling, counted by the bench in the simulated sample_switch) couples its
+share of the input's change onto the held plate, taken at each decision from the MSB's half cycle after the
+sample to the last one nine cycles later. Calibration runs the controller's search on the
 model, a bit kept on three of five noisy votes with the plates at VREF, and the threshold at any trim word
 is the threshold at word 32 plus the steps of the bits that differ from it.
 

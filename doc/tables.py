@@ -28,14 +28,15 @@ WIDTH = 110
 
 # netlist behind each bench's figures
 SOURCES = {
-    "adc":      "transistors, extracted comparator",
-    "cal":      "transistors, extracted comparator",
-    "trim":     "extracted comparator",
-    "resolve":  "extracted comparator",
-    "sequence": "extracted comparator",
-    "noise":    "extracted comparator, estimate",
-    "track":    "schematic",
-    "settle":   "schematic",
+    "adc":      "transistors, extracted blocks, range timing from kit cells",
+    "cal":      "extracted blocks",
+    "trim":     "extracted blocks",
+    "resolve":  "extracted comparator, array and drivers",
+    "sequence": "extracted blocks",
+    "noise":    "extracted comparator, array and drivers, estimate",
+    "track":    "extracted blocks, range timing from kit cells",
+    "edges":    "extracted blocks, range timing from kit cells",
+    "settle":   "extracted blocks",
     "model":    "model",
     "logic":    "RTL in Icarus",
     "flow":     "OpenROAD flow",

@@ -45,6 +45,7 @@ class Blocks:
     track_harmonics: np.ndarray = field(default_factory=lambda: np.zeros((0, 2)))
     # track_harmonics[h - 2] = (cos, sin) amplitudes in volts of harmonic h of
     # the tone's phase at the sampling instant, input-referred
+    feedthrough:    float = 0.0       # share of the input's change after the sample held on the top plate
 
     def range_share(self, side):
         """Share of the top plate that the range halves hold."""
@@ -95,12 +96,15 @@ def sampled_error(blocks, phase):
     return error
 
 
-def convert(blocks, inputs, threshold, rng=None, phase=None, vcm=0.9):
+def convert(blocks, inputs, threshold, rng=None, phase=None, vcm=0.9, moved=None):
     """Codes of differential inputs (V); noise when rng is given, track error when phase is.
 
     Each side samples its input on the whole top plate. The range halves then
     return from the input to VREF, and each decision moves one VREF half down
-    on the side found higher and one ground half up on the other.
+    on the side found higher and one ground half up on the other. moved[k],
+    when given, is the differential input's change from the sample to
+    decision k (the MSB's first); the open switch couples its feedthrough
+    share of it onto the held plates.
     """
     inputs = np.asarray(inputs, dtype=float)
     if phase is not None:
@@ -115,14 +119,16 @@ def convert(blocks, inputs, threshold, rng=None, phase=None, vcm=0.9):
     top["p"] += (blocks.vref - plus) * blocks.range_share("p")
     top["n"] += (blocks.vref - minus) * blocks.range_share("n")
 
-    def decide(late):
+    def decide(late, decision):
         difference = top["p"] - top["n"] - late
+        if moved is not None:
+            difference = difference + blocks.feedthrough * moved[decision]
         if rng is not None:
             difference = difference + rng.normal(0.0, blocks.noise_rms, inputs.shape)
         return difference > threshold
 
     code = np.zeros(inputs.shape, dtype=int)
-    higher = decide(0.0)
+    higher = decide(0.0, 0)
     code |= higher.astype(int) << (BITS - 1)
     for bit in reversed(range(SWITCHED)):
         step_p = np.where(higher, -blocks.step["p"][bit, 0], blocks.step["p"][bit, 1])
@@ -131,6 +137,6 @@ def convert(blocks, inputs, threshold, rng=None, phase=None, vcm=0.9):
         left_n = np.where(higher, blocks.left["n"][bit, 1], blocks.left["n"][bit, 0])
         top["p"] += step_p
         top["n"] += step_n
-        higher = decide(left_p * step_p - left_n * step_n)
+        higher = decide(left_p * step_p - left_n * step_n, BITS - 1 - bit)
         code |= higher.astype(int) << bit
     return code

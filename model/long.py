@@ -36,7 +36,8 @@ def blocks_from(path):
                   top_capacitance=stored["top_capacitance"], temperature_c=stored["temperature_c"],
                   offset_word32=stored["offset_word32"], trim_step=np.array(stored["trim_step"]),
                   noise_rms=stored["noise_rms"], track_gain_error=stored["track_gain_error"],
-                  track_harmonics=np.array(stored["track_harmonics"]).reshape(-1, 2))
+                  track_harmonics=np.array(stored["track_harmonics"]).reshape(-1, 2),
+                  feedthrough=stored["feedthrough"])
 
 
 def long_figures(blocks, seed=SEED):

@@ -11,6 +11,8 @@ CODES         = 2 ** BITS
 TONE_POINTS   = 4096
 TONE_BIN      = 2039                 # 497.8 kHz at 1 MS/s
 TONE_VPP      = 1.8                  # differential, the specification's full scale
+SAMPLE_RATE   = 1e6
+CLOCK         = 14e6
 RAMP_POINTS   = 2 ** 20
 RAMP_SPAN     = 1.05                 # volts either side, past the full scale
 
@@ -52,8 +54,16 @@ def missing_codes(codes):
 # ------------------------------------------------------------------------------
 # Tone
 # ------------------------------------------------------------------------------
+def decision_delays():
+    """Time from the sample to each decision: the MSB at the falling edge after it, then one a cycle."""
+    return (np.arange(BITS) + 0.5) / CLOCK
+
+
 def tone(blocks, threshold, rng, points=TONE_POINTS, signal_bin=TONE_BIN, vpp=TONE_VPP, start_phase=0.1):
-    """Codes of a coherent full-scale tone, with noise and the track's sampled error."""
+    """Codes of a coherent full-scale tone, with noise, the track's sampled error and the feedthrough."""
     phase = 2 * np.pi * signal_bin * np.arange(points) / points + start_phase
     inputs = vpp / 2 * np.sin(phase)
-    return convert(blocks, inputs, threshold, rng=rng, phase=np.mod(phase, 2 * np.pi))
+    frequency = signal_bin / points * SAMPLE_RATE
+    later = phase[None, :] + 2 * np.pi * frequency * decision_delays()[:, None]
+    moved = vpp / 2 * np.sin(later) - inputs[None, :]
+    return convert(blocks, inputs, threshold, rng=rng, phase=np.mod(phase, 2 * np.pi), moved=moved)

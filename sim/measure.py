@@ -263,6 +263,18 @@ def print_figures(figures):
 # ------------------------------------------------------------------------------
 # Netlists
 # ------------------------------------------------------------------------------
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix, 2.4f or 2.4e-15; letters after the suffix are a unit."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SPICE_SCALES.get(match.group(2), 1.0)
+
+
 def logical_lines(text):
     """Netlist lines with continuations joined and comments dropped."""
     lines = []

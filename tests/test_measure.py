@@ -314,3 +314,14 @@ def test_logic_log(tmp_path, capsys):
     for text in ("case zero offset\nFAIL at 10.0 ns: code 3\nfailures = 0\nreset_unknowns = 0\n",
                  "case zero offset\nfailures = 0\n", "failures = 0\nfailures = 0\nreset_unknowns = 0\n"):
         assert post("logic", text, tmp_path, capsys)[0] == 1
+
+
+@pytest.mark.parametrize("text, value", [("2.38823e-15", 2.38823e-15), ("3f", 3e-15), ("1.5p", 1.5e-12),
+                                         ("2meg", 2e6), ("4.7uF", 4.7e-6), ("10", 10.0)])
+def test_spice_number(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+def test_spice_number_refuses_an_expression():
+    with pytest.raises(measure.MeasureError):
+        measure.spice_number("{cw}")

@@ -79,6 +79,53 @@ def test_zero_input_is_the_middle_transition():
     assert list(codes) == [511, 512]
 
 
+def test_feedthrough_moves_codes_as_an_input_shift():
+    blocks = array()
+    blocks.feedthrough = 1e-3
+    inputs = np.linspace(-0.8, 0.8, 4001)
+    moved = np.full((converter.BITS, inputs.size), 0.5)
+    kept = 1 - blocks.range_share("p")          # the range halves' return scales the held input
+    shifted = converter.convert(blocks, inputs + blocks.feedthrough * 0.5 / kept, 0.0)
+    assert np.array_equal(converter.convert(blocks, inputs, 0.0, moved=moved), shifted)
+
+
+def test_feedthrough_of_a_late_decision_only():
+    blocks = array()
+    blocks.feedthrough = 1e-3
+    inputs = np.linspace(-0.8, 0.8, 4001)
+    moved = np.zeros((converter.BITS, inputs.size))
+    moved[-1] = 0.9
+    codes = converter.convert(blocks, inputs, 0.0, moved=moved)
+    plain = converter.convert(blocks, inputs, 0.0)
+    assert np.all(np.abs(codes - plain) <= 1)
+    assert np.any(codes != plain)
+
+
+def test_tone_without_feedthrough_is_unchanged():
+    blocks = array()
+    codes = records.tone(blocks, 0.0, np.random.default_rng(3))
+    phase = 2 * np.pi * records.TONE_BIN * np.arange(records.TONE_POINTS) / records.TONE_POINTS + 0.1
+    plain = converter.convert(blocks, 0.9 * np.sin(phase), 0.0, rng=np.random.default_rng(3),
+                              phase=np.mod(phase, 2 * np.pi))
+    assert np.array_equal(codes, plain)
+
+
+def test_decisions_follow_the_clock():
+    delays = records.decision_delays()
+    assert delays.size == converter.BITS
+    assert delays[0] == pytest.approx(0.5 / 14e6)
+    assert np.allclose(np.diff(delays), 1 / 14e6)
+
+
+@pytest.mark.parametrize("coupling, expected", [("", 0.0), ("cw1 in out 2.4e-15\ncw2 out in 0.6f", 3e-15 / 3.003e-12)])
+def test_feedthrough_share_counts_in_to_out(tmp_path, coupling, expected):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sample_switch in out en vdd vss\nx1 in gate out vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15\n"
+                       f"{coupling}\ncw3 in vss 9f\n.ends\n.subckt other in out\ncw4 in out 1p\n.ends\n")
+    share = bench.feedthrough_share(netlist, {"p": 3e-12, "n": 2.9e-12})
+    assert share == pytest.approx(expected * 3.003e-12 / 2.903e-12 if expected else 0.0, rel=1e-6)
+
+
 def test_range_clips_at_the_ends():
     codes = converter.convert(array(), np.array([-0.95, 0.95]), 0.0)
     assert list(codes) == [0, 1023]

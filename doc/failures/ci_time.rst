@@ -88,3 +88,46 @@ first attempt at commit 1a33671 took 4,340 s but is no measure of it: the
 model runs failed at once on an initial condition inside the flat extracted
 sample switch, and the track runs stopped at the default 30 minutes.
 
+
+5 The edge rows on a short record
+---------------------------------
+
+The grading run of the landed commit 3302a0f took 7,170 s, within 30 s of the
+two hours that a run may take. Three cuts were measured on single runs
+(``signoff sim``, one corner, other runs beside them on the machine).
+
+The switch_stress, switch_junction and break-before-make rows hold at every
+corner, and each took a 228-sample track run of 24 to 45 minutes, though only
+the harmonics and gain at ss need the long record. They moved to the edges
+bench (sim/edges/tran.spi, typed by sim/edges/edges.py from the track deck
+and measures), which keeps the full-scale step and places eight tone samples
+so that all but the first fall within 2.5 degrees of a peak, the sign
+alternating. At ss, -40 C on the same design the edges run took 117 CPU-s
+and read switch_stress 0.0741 V, against 0.0754 V on the 228-sample run that
+took 44.7 minutes of wall time (the worst edge there is a track start, on
+xpassn and xpassg of both sides, which the short record repeats at every
+sample). The track bench now runs only at ss, 85 C and ss, -40 C, which
+removes two long runs.
+
+The comparator held in reset is the top plates' load in the track deck and
+in the model bench's short track run. Left out, the model's short track run
+took 119 CPU-s instead of 165 CPU-s. That load is the converter's own, so it
+stays.
+
+Gear integration of the whole converter at tt (``method=gear`` beside the
+bench's trapezoidal rule, one conversion after calibration, both runs side
+by side) was slower: after the same 21 minutes it had simulated 1.72 us
+against 2.11 us. It was not taken. The controller's 298 kit cells hold 2,614 of the
+converter's roughly 3,200 transistors (counted in the netlists of that run),
+so the converter runs' CPU time is mostly the controller's; a leaner
+controller is the cut left to try.
+
+Device bypass (``.option bypass=1``), which skips a transistor's evaluation
+while none of its terminal voltages has moved by more than the tolerances,
+was tried on one cal run at ss, -40 C (the CI run's own deck, rerun alone
+beside the CI run): 119.9 CPU-s against 137.9, with the offsets before and
+after trim and the trim word unchanged and the decision delay 4.794 ns
+against 4.792 ns. Merging each bit half's unit capacitors of the extracted
+array into one device saved about as much on the same run (119.6 CPU-s) and
+was not taken, since sign-off extracts the array itself. Bypass was set for
+every run of signoff/pamsac.toml.

@@ -183,6 +183,25 @@ def dac_figures(folder, fclk, tedge, charge=40e-15):
     return step, left, capacitance
 
 
+def feedthrough_share(netlist, capacitance):
+    """Largest share of the input's change that the open sample switch couples onto a held top plate.
+
+    Counts the capacitors that the simulated sample_switch holds from its in
+    port to its out port: an extraction's coupling, none on the schematic.
+    The devices' own capacitance across the open channel is not counted.
+    """
+    coupling, inside = 0.0, False
+    for line in measure.logical_lines(pathlib.Path(netlist).read_text()):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = words[1] == "sample_switch"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("c") and {words[1], words[2]} == {"in", "out"}:
+            coupling += measure.spice_number(words[3])
+    return max(coupling / (capacitance[side] + coupling) for side in SIDES)
+
+
 def offset_figures(text):
     names = [f"offset_w{word}" for word in (32, *TRIAL_WORDS, 0)] + ["trim_code", "offset_trimmed",
                                                                     "undecided", "widened", "runs"]
@@ -279,7 +298,8 @@ def main():
         blocks = Blocks(vref=vref, step=step, left=left, top_capacitance=capacitance,
                         temperature_c=temperature, offset_word32=transistor["offset_w32"],
                         trim_step=trim_steps, noise_rms=noise, track_gain_error=track["gain_error"],
-                        track_harmonics=track["harmonics"])
+                        track_harmonics=track["harmonics"],
+                        feedthrough=feedthrough_share(netlist, capacitance))
         figures, record = model_figures(blocks, transistor, seed)
     except (BenchError, measure.MeasureError, KeyError, OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -296,6 +316,7 @@ def main():
         "track_gain_error_pct":   100 * track["gain_error"],
         "settle_left_max_lsb":    float(max(np.max(np.abs(left[side] * step[side])) for side in SIDES) / lsb),
         "top_capacitance_pf":     1e12 * float(max(capacitance.values())),
+        "feedthrough_ppm":        1e6 * blocks.feedthrough,
         "run_cpu_s":              time.process_time() - started + children_cpu_seconds(),
     })
     (folder / "model.json").write_text(json.dumps({
@@ -305,6 +326,7 @@ def main():
                    "top_capacitance": capacitance, "offset_word32": transistor["offset_w32"],
                    "trim_step": trim_steps.tolist(), "noise_rms": noise,
                    "track_gain_error": track["gain_error"], "track_harmonics": track["harmonics"].tolist(),
+                   "feedthrough": blocks.feedthrough,
                    "vref": vref, "temperature_c": temperature}}, indent=1))
     np.savez_compressed(folder / "model_records.npz", **record)
     for line in (folder / "noise" / "noise.out").read_text().splitlines():

@@ -9,9 +9,9 @@ word that switches MOS capacitance onto one preamplifier output or the other, tr
 offset. That capacitive trim array is the technique of this design. The VREF halves of bits 6, 5 and 2 are
 range units: their bottom plates follow their own side's input while tracking and return to VREF after the
 sample, so the array spans the full 1.8 Vpp input despite the top-plate parasitic. The comparator with its
-trim array, the DAC array, its drivers and the sample, calibration and range switches are drawn (layout/).
-Every bench simulates the extracted comparator, array, drivers and cal and range switches; the sample switch
-is simulated from its schematic until its extraction meets switch_stress (signoff/pending).
+trim array, the DAC array, its drivers and the sample, calibration and range switches are drawn (layout/),
+and every bench simulates them from their extracted layouts. The range timing's kit cells, the clock
+buffers and the controller's cells are simulated from the kit's own layouts; the top level is not drawn.
 
 ```
           1k                                                       VREF (0.9 V, 50 ohm)
