@@ -192,15 +192,17 @@ every bench reads.
 5 Characteristics
 =================
 
-The table below is sign-off's own results table (spec/table.md) of the CI run of commit 918d4a6
-(2026-12-26), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
-the netlist behind each row added. Sign-off calls every converter row "on the schematic" because the
-switches with their boosters, arrays, drivers and range timing are schematics with estimated wire loads
-(60 fF on each top plate, 2 fF a net plus 1 fF a fanout elsewhere). The comparator is simulated from the netlist extracted
-from its layout in every row that holds it, and the controller's kit cells from their own extracted
-layouts. Rows marked model come from the Python model with its block figures taken on those netlists
-(section 6). The worst value is the one nearest its limit or furthest beyond it, and its place names the
-corner, temperature and mismatch sample.
+The table below is sign-off's own results table (spec/table.md) of the CI run of commit 1469708
+(2026-12-27), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
+the netlist behind each row added. The comparator, the array sides, their drivers and the sample, cal and
+range switches are simulated from the netlists that Magic extracts from their layouts (capacitance only) in
+every row that holds them, and the controller's kit cells from their own extracted layouts. Sign-off still
+calls every converter row "on the schematic" because the range timing is kit cells with estimated wires
+between them, and the wiring between blocks keeps its estimated loads, as the top level is not drawn. Rows
+marked model come from the Python model with its block figures taken on those netlists (section 6). The
+worst value is the one nearest its limit or furthest beyond it, and its place names the corner,
+temperature and mismatch sample. The run is red on trimmed_resolve and trimmed_resolve_wrong at ss,
+-40 C (samples 9 and 19), which signoff/pending lists with what was found.
 
 .. list-table::
    :header-rows: 1
@@ -213,86 +215,86 @@ corner, temperature and mismatch sample.
      - Source
    * - offset_calibrated: Comparator offset after start-up calibration, transistors
      - at least -1.5, at most 1.5
-     - -0.92 LSB
-     - ss temp=-40 sample 19
-     - met on the schematic
-     - transistors, extracted comparator
+     - -1.4267 LSB
+     - ss temp=-40 sample 5
+     - met
+     - extracted blocks
    * - offset_pretrim: Comparator offset before trim, reported beside the calibrated offset
      - no limit
-     - -1.08 LSB
+     - 0.44 LSB
      - ss temp=-40 sample 1
-     - measured on the schematic (stretch)
-     - transistors, extracted comparator
+     - measured (stretch)
+     - extracted blocks
    * - trim_in_range: Final trim word, inside its range (not at either end)
      - at least 1, at most 62
-     - 20
-     - ss temp=-40 sample 9
-     - met on the schematic
-     - transistors, extracted comparator
+     - 44
+     - ss temp=-40 sample 11
+     - met
+     - extracted blocks
    * - offset_calibrated_1v5: Calibrated offset at 1.5 V, slow, transistors
      - at least -1.5, at most 1.5
-     - -0.70667 LSB
-     - ss temp=85 vdd=1.5 sample 18
-     - met on the schematic (stretch)
-     - transistors, extracted comparator
+     - -0.84 LSB
+     - ss temp=85 vdd=1.5 sample 17
+     - met (stretch)
+     - extracted blocks
    * - calibration_time: Calibration time from reset release, transistors
      - at most 10
      - 2.3232 us
      - tt
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - dc_error_typical: Ten DC inputs within +-90% FS, error after best-fit gain, typical, transistors
      - at most 2
-     - 1.089 LSB
+     - 1.2377 LSB
      - tt
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - dc_error: Ten DC inputs within +-90% FS, error after best-fit gain, transistors
      - at most 4
-     - 1.089 LSB
+     - 1.2377 LSB
      - tt
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - no_early_code: Done strobes or code changes before calibration is done, transistors
      - at most 0
      - 0
      - tt
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - supply_current: Supply current at 1 MS/s, logic included, transistors
      - at most 150
-     - 34.253 uA
+     - 34.271 uA
      - tt
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - reference_current: Reference current at 1 MS/s, reported beside the supply current
      - no limit
-     - 3.1851 uA
+     - 3.1394 uA
      - tt
      - measured on the schematic (stretch)
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - comparator_resolve: Comparator resolves 0.9 mV, loaded by DAC and trim array, extracted
      - at most 12
-     - 5.0133 ns
+     - 5.0024 ns
      - ss
-     - met on the schematic
-     - extracted comparator
+     - met
+     - extracted comparator, array and drivers
    * - comparator_noise: Comparator input noise, rms, estimated from .noise, extracted
      - at most 0.6
-     - 0.40546 mV
+     - 0.40554 mV
      - ff
      - met on the schematic
-     - extracted comparator, estimate
+     - extracted comparator, array and drivers, estimate
    * - enob: ENOB, full-scale near-Nyquist tone, worst mismatch sample, model
      - at least 9
-     - 9.5893 bit
-     - ss temp=85 sample 10
+     - 9.5531 bit
+     - ss temp=85 sample 6
      - met on the schematic
      - model
    * - enob_stretch: ENOB stretch goal, model
      - at least 9.3
-     - 9.5893 bit
-     - ss temp=85 sample 10
+     - 9.5531 bit
+     - ss temp=85 sample 6
      - met on the schematic (stretch)
      - model
    * - monotonic: Code decreases over a slow full-scale ramp, worst mismatch sample, model
@@ -303,8 +305,8 @@ corner, temperature and mismatch sample.
      - model
    * - model_agreement: Model against transistors, calibrated offset
      - at most 1
-     - 0.73884 LSB
-     - ss temp=85 sample 9
+     - 0.69547 LSB
+     - ss temp=85 sample 8
      - met on the schematic
      - model
    * - logic_bench: Self-checking controller bench, failures
@@ -337,165 +339,165 @@ corner, temperature and mismatch sample.
      - tt
      - met
      - OpenROAD flow
-   * - track_harmonics: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, schematic
+   * - track_harmonics: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, extracted sample switches and array
      - at most 0.2
-     - 0.024227 mV
+     - 0.02216 mV
      - ss temp=85
      - met on the schematic
-     - schematic
-   * - track_gain: Sampled gain error against the static gain, full-scale 497.8 kHz tone, schematic
+     - extracted blocks, range timing from kit cells
+   * - track_gain: Sampled gain error against the static gain, full-scale 497.8 kHz tone, extracted sample switches and array
      - at least -2, at most 2
-     - -0.024647 %
+     - -0.033702 %
      - ss temp=85
      - met on the schematic
-     - schematic
-   * - track_harmonics_cold: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, slow, 1.62 V, -40 C, schematic
+     - extracted blocks, range timing from kit cells
+   * - track_harmonics_cold: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, slow, 1.62 V, -40 C, extracted sample switches and array
      - at most 0.2
-     - 0.1233 mV
+     - 0.090604 mV
      - ss
      - met on the schematic
-     - schematic
-   * - track_gain_cold: Sampled gain error against the static gain, full-scale 497.8 kHz tone, slow, 1.62 V, -40 C, schematic
+     - extracted blocks, range timing from kit cells
+   * - track_gain_cold: Sampled gain error against the static gain, full-scale 497.8 kHz tone, slow, 1.62 V, -40 C, extracted sample switches and array
      - at least -2, at most 2
-     - -0.018041 %
+     - -0.024241 %
      - ss
      - met on the schematic
-     - schematic
-   * - switch_stress: Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of the sample switches and their boosters, less the corner's vdd, full-scale tone, schematic
+     - extracted blocks, range timing from kit cells
+   * - switch_stress: Largest \|Vgs\|, \|Vgd\| or \|Vds\| of any device of the sample switches and their boosters, less the corner's vdd, full-scale step and tone peaks at every sampling edge, extracted
      - at most 0.1
-     - 0.059554 V
-     - ff
+     - 0.073927 V
+     - ss
      - met on the schematic
-     - schematic
-   * - switch_junction: Largest forward bias of a junction of the sample switches and their boosters, schematic; not counted are the range halves' pull-up drains, 0.45 V over their VREF n-well at a 1.35 V input peak, 13 nA a side at ss, 85 C
+     - extracted blocks, range timing from kit cells
+   * - switch_junction: Largest forward bias of a junction of the sample switches and their boosters, full-scale step and tone peaks at every sampling edge, extracted; not counted are the range halves' pull-up drains, 0.45 V over their VREF n-well at a 1.35 V input peak, 13 nA a side at ss, 85 C
      - at most 0.3
-     - 0.23753 V
+     - 0.2222 V
      - ff
      - met on the schematic
-     - schematic
-   * - break_before_make_gate: Range gates start to open after the boosted sample switch is off, smaller of the two input extremes, schematic
+     - extracted blocks, range timing from kit cells
+   * - break_before_make_gate: Range gates start to open after the boosted sample switch is off, smaller of the two input extremes, extracted sample switches, kit cells of the range timing
      - at least 0
-     - 0.741 ns
+     - 0.7235 ns
      - ff
      - met on the schematic
-     - schematic
-   * - break_before_make_drive: Range drivers enabled after the range gates are off, smaller of the two input extremes, schematic
+     - extracted blocks, range timing from kit cells
+   * - break_before_make_drive: Range drivers enabled after the range gates are off, smaller of the two input extremes, extracted sample switches, kit cells of the range timing
      - at least 0
-     - 0.6821 ns
+     - 0.6628 ns
      - ff
      - met on the schematic
-     - schematic
-   * - track_top_excursion: Largest swing of a top plate beyond either rail, full-scale tone with the range units' return, schematic
+     - extracted blocks, range timing from kit cells
+   * - track_top_excursion: Largest swing of a top plate beyond either rail, full-scale tone with the range units' return, extracted sample switches and array
      - at most 0.3
-     - -0.26425 V
+     - -0.25057 V
      - ss temp=85
      - met on the schematic
-     - schematic
-   * - dac_settling: Bit-8 half settled within 25 ns, schematic
+     - extracted blocks, range timing from kit cells
+   * - dac_settling: Bit-8 half settled within 25 ns, extracted array and drivers
      - at most 0.1
-     - 0.00022756 LSB
+     - 0.00045511 LSB
      - ss
-     - met on the schematic
-     - schematic
+     - met
+     - extracted blocks
    * - adc_range: Full scale VREF over the fitted gain, transistors
      - at least 0.9
-     - 0.94116 V
+     - 0.94291 V
      - ff
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - adc_top_excursion: Largest swing of a top plate beyond either rail, inputs to +-90% FS, transistors
      - at most 0.3
-     - -0.31328 V
+     - -0.2733 V
      - ss
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - adc_trim_in_range: Trim word found by the controller's own calibration, transistors
      - at least 1, at most 62
      - 17
      - ss
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - adc_offset_trimmed: Converter offset after its own calibration, +-10 mV shifted on one input device, transistors
      - at least -1.5, at most 1.5
-     - 0.98063 LSB
+     - 0.95943 LSB
      - tt
      - met on the schematic
-     - transistors, extracted comparator
+     - transistors, extracted blocks, range timing from kit cells
    * - trim_range: Trim range, the smaller side of the 64-word sweep, extracted comparator
      - at least 20
-     - 22.412 mV
+     - 22.236 mV
      - ss
-     - met on the schematic
-     - extracted comparator
+     - met
+     - extracted blocks
    * - trim_step: Largest trim step, extracted comparator
      - at most 1.32
-     - 1.2031 mV
+     - 1.2344 mV
      - ss temp=85
-     - met on the schematic
-     - extracted comparator
+     - met
+     - extracted blocks
    * - trim_monotonic: Smallest trim step, every step positive, extracted comparator
      - at least 0.05
      - 0.60938 mV
      - ss
-     - met on the schematic
-     - extracted comparator
+     - met
+     - extracted blocks
    * - comparator_decisions: Wrong decisions of 92 in the SAR order on floating plates, extracted comparator
      - at most 0
      - 0
      - tt
-     - met on the schematic
-     - extracted comparator
+     - met
+     - extracted blocks
    * - comparator_undecided: Decisions of 92 not resolved within 15 ns, extracted comparator
      - at most 0
      - 0
      - tt
-     - met on the schematic
-     - extracted comparator
+     - met
+     - extracted blocks
    * - trimmed_resolve: Resolution of 0.9 mV either side of each sample's calibrated offset, extracted comparator
      - at most 12
-     - 5.0168 ns
-     - ss temp=-40 sample 3
-     - met on the schematic
-     - transistors, extracted comparator
+     - 34.743 ns
+     - ss temp=-40 sample 9
+     - missed
+     - extracted blocks
    * - trimmed_resolve_wrong: Wrong or unresolved decisions at 0.9 mV either side of the calibrated offset, extracted comparator
      - at most 0
-     - 0
-     - ss temp=-40 sample 1
-     - met on the schematic
-     - transistors, extracted comparator
+     - 1
+     - ss temp=-40 sample 9
+     - missed
+     - extracted blocks
    * - comparator_resolve_margin: Comparator resolves 0.9 mV, loaded by DAC and trim array, with 40% of the 12 ns kept as margin, extracted comparator
      - at most 7
-     - 5.0133 ns
+     - 5.0024 ns
      - ss
-     - met on the schematic
-     - extracted comparator
+     - met
+     - extracted comparator, array and drivers
    * - cal_undecided_1v5: Trim search comparisons left undecided through the whole high phase at 1.5 V, extracted comparator
      - at most 0
      - 0
      - ss temp=-40 vdd=1.5 sample 1
-     - met on the schematic
-     - transistors, extracted comparator
+     - met
+     - extracted blocks
    * - cal_decision_1v5: Slowest trim search decision at 1.5 V, clock edge to latch output, extracted comparator
      - at most 12
-     - 8.1 ns
-     - ss temp=-40 vdd=1.5 sample 2
-     - met on the schematic
-     - transistors, extracted comparator
+     - 8.68 ns
+     - ss temp=-40 vdd=1.5 sample 4
+     - met
+     - extracted blocks
    * - cal_offset_typical: Comparator offset after the trim search, nominal die, extracted comparator
      - at least -1.5, at most 1.5
      - -0.6 LSB
      - tt
-     - met on the schematic
-     - transistors, extracted comparator
+     - met
+     - extracted blocks
    * - enob_cold: ENOB, full-scale near-Nyquist tone, worst mismatch sample, slow, 1.62 V, -40 C, model
      - at least 9
-     - 9.6794 bit
-     - ss temp=-40 sample 8
+     - 9.6335 bit
+     - ss temp=-40 sample 10
      - met on the schematic
      - model
-   * - model_dnl: Largest DNL of the model's noise-free ramp, DAC weights from the typed array and its drivers, model
+   * - model_dnl: Largest DNL of the model's noise-free ramp, DAC weights from the extracted array and its drivers, model
      - at most 1
-     - 0.012072 LSB
+     - 0.19165 LSB
      - tt
      - met on the schematic
      - model
@@ -599,8 +601,8 @@ on that noise-free transfer; a weight slip shows in DNL and ENOB instead, which 
 6.1 Results
 -----------
 
-The model rows of the CI run of commit 918d4a6 are summarised below. Each condition runs 20 fixed-seed
-mismatch samples, and each sample takes its block figures from its own runs.
+The model rows of the CI run of commit 1469708 are summarised below. Each condition runs 20 fixed-seed
+mismatch samples, and each sample takes its block figures from its own runs on the extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -611,46 +613,51 @@ mismatch samples, and each sample takes its block figures from its own runs.
      - ss, 1.62 V, -40 C
      - tt, no mismatch
    * - ENOB, 1.80 Vpp tone on bin 2039 of 4096
-     - 9.59 to 9.65 bit
-     - 9.68 to 9.76 bit
-     - 9.66 bit
+     - 9.55 to 9.61 bit
+     - 9.63 to 9.70 bit
+     - 9.59 bit
    * - Code decreases on the noise-free ramp
      - 0
      - 0
      - 0
    * - Model against transistors, calibrated offset
-     - 0.01 to 0.74 LSB
-     - 0.01 to 0.46 LSB
+     - 0.01 to 0.70 LSB
+     - 0.01 to 0.56 LSB
      - 0.69 LSB
    * - Largest DNL, noise-free ramp
-     - 0.14 LSB (no missing code)
-     - 0.13 LSB (no missing code)
-     - 0.012 LSB
+     - 0.32 LSB (no missing code)
+     - 0.32 LSB (no missing code)
+     - 0.192 LSB
    * - Largest INL, noise-free ramp
-     - 0.13 LSB
-     - 0.13 LSB
-     - 0.011 LSB
+     - 0.25 LSB
+     - 0.26 LSB
+     - 0.244 LSB
    * - Full scale of the model's transfer
      - 0.965 V
      - 0.965 V
      - 0.956 V
    * - Comparator noise, estimate (noise run)
      - 0.33 to 0.34 mV
-     - 0.23 mV
+     - 0.22 to 0.23 mV
      - 0.30 mV
    * - Sampled-error harmonics (short track run)
-     - 0.015 to 0.028 mV
-     - 0.107 to 0.126 mV
-     - 0.091 mV
+     - 0.015 to 0.042 mV
+     - 0.083 to 0.113 mV
+     - 0.156 mV
+   * - Input-to-output share of the sample switch
+     - 636 ppm
+     - 636 ppm
+     - 811 ppm
 
 The specification's ENOB row (9.0 bit) and its stretch (9.3 bit) are met at 85 C, and the project row
 enob_cold (9.0 bit) at -40 C. The two offsets differ where the model's five noisy votes end one trim word
-away from the transistors' noiseless search, by about one trim step. Each model run took 134 to 246
+away from the transistors' noiseless search, by about one trim step. Each model run took 280 to 563
 CPU-seconds (its run_cpu_s figure), above the 60 s planned, on a machine loaded to about 11 runs on 8
-cores. Split by block run, the means over the 40 sampled runs were 21 s for the DAC steps, 50 s for the
-offset and trim searches, 67 s for the short track run and 49 s for the noise estimate. The searches keep
+cores. Split by block run, the means over the 40 sampled runs were 44 s for the DAC steps, 132 s for the
+offset and trim searches, 131 s for the short track run and 57 s for the noise estimate. The searches keep
 a 100 ps step with reltol 1e-4, which holds their thresholds within 0.04 LSB of a 10 ps reference on the
-same die (``make model-accept``, design failure note on the model bench).
+same die (``make model-accept``, design failure note on the model bench; that check was run on the typed
+array and schematic switches, not on this run's extracted blocks).
 
 The transfer with its DNL and INL, and the spectrum, of the sample with the lowest ENOB at 85 C are plotted
 below (doc/model_linearity.png and doc/model_spectrum.png, drawn by doc/figures.py from the same run).
@@ -709,7 +716,7 @@ six-bit search of the trim word, one comparison a step, and measures the offset 
 before and after the trim on transistors with the extracted comparator. It then times the comparator and
 checks its decisions at 0.9 mV either side of each sample's calibrated offset. The model bench converts
 with each sample's own block figures. The table below is the output of ``build/venv/bin/python
-doc/tables.py VALUES`` on the values.csv of the CI run of commit 918d4a6. Samples met counts the samples
+doc/tables.py VALUES`` on the values.csv of the CI run of commit 1469708. Samples met counts the samples
 inside the row's limit, and the worst value is the sample nearest the limit or furthest beyond it.
 
 .. list-table::
@@ -724,61 +731,61 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - offset_calibrated
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - -0.92 LSB
-     - -4.52 to +4.79
-     - -0.92 to +0.65
+     - -1.43 LSB
+     - -5.48 to +5.88
+     - -1.43 to +0.60
    * - offset_calibrated
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - -0.73 LSB
-     - -5.35 to +5.91
-     - -0.73 to +0.17
+     - -0.68 LSB
+     - -4.71 to +6.39
+     - -0.68 to +0.20
    * - offset_pretrim (reported)
      - ss, 1.62 V, -40 C
      - 20 run
-     - -4.52 to +4.79 LSB
+     - -5.48 to +5.88 LSB
      - 
      - 
    * - offset_pretrim (reported)
      - ss, 1.62 V, 85 C
      - 20 run
-     - -5.35 to +5.91 LSB
+     - -4.71 to +6.39 LSB
      - 
      - 
    * - trim_in_range
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - 20
-     - -4.52 to +4.79
-     - -0.92 to +0.65
+     - 44
+     - -5.48 to +5.88
+     - -1.43 to +0.60
    * - trim_in_range
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 23
-     - -5.35 to +5.91
-     - -0.73 to +0.17
+     - 22
+     - -4.71 to +6.39
+     - -0.68 to +0.20
    * - offset_calibrated_1v5 (stretch)
      - ss, 1.5 V, -40 C
      - 20 of 20
-     - -0.39 LSB
+     - -0.63 LSB
      - not in this run
-     - -0.39 to +0.20
+     - -0.63 to +0.12
    * - offset_calibrated_1v5 (stretch)
      - ss, 1.5 V, 85 C
      - 20 of 20
-     - -0.71 LSB
+     - -0.84 LSB
      - not in this run
-     - -0.71 to +0.07
+     - -0.84 to +0.15
    * - trimmed_resolve
      - ss, 1.62 V, -40 C
-     - 20 of 20
-     - 5.02 ns
+     - 18 of 20
+     - 34.74 ns
      - 
      - 
    * - trimmed_resolve_wrong
      - ss, 1.62 V, -40 C
-     - 20 of 20
-     - 0
+     - 18 of 20
+     - 1
      - 
      - 
    * - trimmed_resolve_wrong
@@ -790,19 +797,19 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - enob
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 9.59 bit
+     - 9.55 bit
      - 
      - 
    * - enob_stretch (stretch)
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 9.59 bit
+     - 9.55 bit
      - 
      - 
    * - enob_cold
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - 9.68 bit
+     - 9.63 bit
      - 
      - 
    * - monotonic
@@ -814,15 +821,15 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - model_agreement
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - 0.46 LSB
+     - 0.56 LSB
      - 
      - 
    * - model_agreement
      - ss, 1.62 V, 85 C
      - 20 of 20
-     - 0.74 LSB
+     - 0.70 LSB
      - 
-     - 
+     -
 
 The search ends on the word below the offset, so the residual is one-sided. The offsets of both temperatures
 before and after the trim are plotted below (doc/offset_trim.png, drawn by doc/figures.py from the same
@@ -833,7 +840,8 @@ run), with the specification's +-1.5 LSB dashed.
 8 Stretch rows
 ==============
 
-The rows below are printed by sign-off and gate nothing. Their figures in the same run are given below.
+The rows below are printed by sign-off and gate nothing. Their figures in the CI run of commit 1469708 are
+given below.
 enob_cold, a stretch row before the sample switch was bootstrapped, is now a binding project row
 (section 5.1).
 
@@ -846,30 +854,26 @@ enob_cold, a stretch row before the sample switch was bootstrapped, is now a bin
      - Outcome
    * - enob_stretch
      - at least 9.3 bit at ss, 1.62 V, 85 C
-     - met, 9.59 bit in the worst of 20 samples (model)
+     - met, 9.55 bit in the worst of 20 samples (model)
    * - offset_calibrated_1v5
      - within 1.5 LSB at ss, 1.5 V, -40 and 85 C
-     - met, -0.71 to +0.20 LSB in 40 of 40 runs, none with an undecided comparison (transistors,
-       extracted comparator)
+     - met, -0.84 to +0.15 LSB in 40 of 40 runs (transistors, extracted blocks)
    * - offset_pretrim, reference_current
      - reported
-     - -5.35 to +5.91 LSB (transistors, extracted comparator); 3.19 uA at tt (transistors)
+     - -5.48 to +6.39 LSB (transistors, extracted blocks); 3.14 uA at tt (transistors)
 
 9 Layout and area
 =================
 
 Every analog block is drawn by a short klayout.db script in layout/. The array sides, their drivers and the
-cal and range switches are each checked by a configuration of kind analog of their own (DRC in the kit's
-KLayout deck and Magic's rules, LVS by Magic and Netgen, extraction), and are simulated from Magic's
+sample, cal and range switches are each checked by a configuration of kind analog of their own (DRC in the
+kit's KLayout deck and Magic's rules, LVS by Magic and Netgen, extraction), and are simulated from Magic's
 extracted netlist, capacitance only, in every bench that holds them, as the comparator is. The sample switch
-with its booster is drawn too, and passed its own configuration alone at commit c8d663e, but it is simulated
-from its schematic with estimated wire loads: on its extraction the project row switch_stress read 0.118 V
-at ss, -40 C against 0.1 V in the CI run of commit dcff92b (design failure note on the sample switch's
-layout). The figures of sections 5 to 8 are from the CI run of commit 918d4a6, before any of these blocks was
-drawn, and have not been taken again on the drawn blocks by a green CI run. The range timing and the clock
-and sample buffers are kit cells, simulated from the kit's own layouts, with estimated wires between the
-range timing's cells. The top level is not drawn yet, so the wiring between blocks keeps its estimated loads
-in design/pamsac.spice.
+was first taken back to its schematic, when its extraction read 0.118 V on switch_stress at ss, -40 C in the
+CI run of commit dcff92b; with its hold pull-up widened from 2 to 4 um it reads 0.073 V on its own bench
+(design failure note on the sample switch's layout). The range timing and the clock and sample buffers are
+kit cells, simulated from the kit's own layouts, with estimated wires between the range timing's cells. The
+top level is not drawn yet, so the wiring between blocks keeps its estimated loads in design/pamsac.spice.
 
 The array side (layout/cap_dac.py) holds its 1,024 half units in 32 rows of 32 at a pitch of 2.5 by 3.0 um,
 with the capm gaps of 1.5 um that keep each bottom plate 1.34 um from its neighbours' capm. Rows k and 31 - k
@@ -936,10 +940,12 @@ The array row sets the bit weights' systematic error against the model_dnl budge
 left to mismatch. The extracted array couples 0.19 fF a unit from the top-plate strips to each unit's own
 plate, the same for every unit, and 51 fF from the top plate to the substrate, so the top plate passes
 97.8% of a bottom-plate step at tt (array bench, the same run). The sample switch's fingers put 2.4 fF
-between its input and its output. Held through a conversion, that coupling moves each top plate by 0.08% of
-its input's change, up to about 0.8 LSB by the last decision on the specification's near-Nyquist tone. The
-track bench reads the sample before the switch opens and the model leaves this feedthrough out, so it is
-listed in signoff/pending.
+between its input and its output, 636 ppm of the 3.85 pF top plate (model bench, CI run of commit
+1469708). Held through a conversion, that coupling moves each top plate by that share of its input's change,
+up to about 0.6 LSB by the last decision on the specification's near-Nyquist tone. The model takes it at
+every decision (section 6). On the block figures that the same run stored for its worst ENOB sample at ss,
+85 C (sample 6), model/records.py gave an ENOB of 9.55 bit with the coupling, as the run printed, 9.63 bit
+without it and 9.43 bit with three times it.
 
 The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
 the CI run of commit dcff92b. Drawn blocks take sign-off's area figures, and the controller takes the die of

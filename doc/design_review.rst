@@ -356,5 +356,7 @@ drawn. The table below keeps the two findings on that step with their fixes.
      - The array's extraction (2.2 s) and one converter run at ss with the extracted array (43.9 minutes,
        43.4 CPU-minutes, against 53.5 with the typed array) were timed alone before the blocks were listed
        (design failure note on CI time, section 4). CI with every block extracted took 5,550 s at commit
-       dcff92b, so it stays above the hour on 8 cores; it is listed in signoff/pending.
+       dcff92b. The edge rows then moved to a short record and device bypass was set (same note, section
+       5); CI took 7,831 s at commit 1469708, above the hour on 8 cores and above the two hours a run may take; it is listed in
+       signoff/pending.
      - CI wall time and the slowest runs in the README; signoff/pending

@@ -235,8 +235,8 @@ def yield_table(specs, values, corners, said):
     return list_table(header, rows), [textwrap.fill(note, WIDTH) for note in notes]
 
 
-def results_table(table_md, specs):
-    """Sign-off's table.md as a list-table, with the netlist behind each row."""
+def results_table(table_md, specs, markdown=False):
+    """Sign-off's table.md as a list-table, or a Markdown table by row name, with the netlist behind each row."""
     if not table_md.is_file():
         raise TableError(f"no results table {table_md}")
     lines = [line for line in table_md.read_text().splitlines() if line.startswith("|")]
@@ -256,8 +256,12 @@ def results_table(table_md, specs):
         bench = spec["figure"].split(".")[0]
         source = SOURCES.get(bench, "drawn cell")
         figure = f"{worst} {unit}".strip() if worst else "none"
-        rows.append([f"{spec['name']}: {about}", limit, figure, where or "-", status, source])
-    return list_table(["Row", "Limit", "Worst", "Where", "Status", "Source"], rows)
+        name = spec["name"] if markdown else f"{spec['name']}: {about}"
+        rows.append([name, limit, figure, where or "-", status, source])
+    header = ["Row", "Limit", "Worst", "Where", "Status", "Source"]
+    if markdown:
+        return "\n".join("| " + " | ".join(cells) + " |" for cells in [header, ["---"] * len(header)] + rows)
+    return list_table(header, rows)
 
 
 def main():
@@ -267,11 +271,12 @@ def main():
                         help="values.csv of a sign-off run; table.md beside it")
     parser.add_argument("--config", type=pathlib.Path, default=ROOT / "signoff/pamsac.toml")
     parser.add_argument("--results", action="store_true", help="print the results table instead")
+    parser.add_argument("--markdown", action="store_true", help="with --results, a Markdown table by row name")
     arguments = parser.parse_args()
     try:
         specs, corners = configuration(arguments.config)
         if arguments.results:
-            print(results_table(arguments.values.parent / "table.md", specs))
+            print(results_table(arguments.values.parent / "table.md", specs, arguments.markdown))
             return 0
         values = read_values(arguments.values)
         said = reasons(arguments.values.parent.parent / "report.json")

@@ -131,3 +131,17 @@ against 4.792 ns. Merging each bit half's unit capacitors of the extracted
 array into one device saved about as much on the same run (119.6 CPU-s) and
 was not taken, since sign-off extracts the array itself. Bypass was set for
 every run of signoff/pamsac.toml.
+
+6 Outcome
+---------
+
+`.ci/run` on a clean clone of commit 1469708, with the edges bench and
+bypass, took 7,831 s, above the two hours within which a run must end. The
+cal runs took 12 minutes (18 minutes in a run of commit 3bd1f5e without
+bypass, stopped after 89 minutes with its converter runs unfinished), the
+converter runs 54.4 to 59.4 CPU-minutes, each model run 280 to 563 CPU-s,
+and the two long track runs, which start only after the 40 model runs, ended
+last at about 43 CPU-minutes each. Bypass did not shorten the converter runs
+beyond the machine's spread. The cuts left are a leaner controller, the
+track record split into runs side by side, and fewer threshold-search runs
+in the cal and model benches; none was made.

@@ -64,4 +64,5 @@ With xholdp at 4 um the sample switch's own configuration passed (DRC, LVS,
 extraction, switch_harmonics 0.063 mV at ss, 85 C, and a new row,
 switch_stress, 0.073 V at worst over tt, ss and ff on the switch bench). The
 converter's benches take the extracted switch again: the edges bench read
-0.074 V at ss, -40 C. This was the second attempt.
+0.074 V at ss, -40 C alone, and switch_stress read 0.074 V at worst (ss, -40 C) in the CI run of
+commit 1469708. This was the second attempt.

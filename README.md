@@ -35,78 +35,88 @@ buffers and the controller's cells are simulated from the kit's own layouts; the
 
 ## Results
 
-The CI run of commit dcff92b (2026-12-26), with every drawn block extracted, took 5,550 s on 8 cores: the
-six drawn blocks' configurations ended in SIGNOFF PASS (array bit-weight error 0.096 LSB at tt, driver
-residual 0.0089 LSB, sample switch pair 0.085 mV, cal switch 0.32%, range switch 0.81 ns, comparator
-5.02 ns), and signoff/pamsac.toml met 43 of 44 specification items with faults 3 of 3 caught, but
-switch_stress read 0.118 V at ss, -40 C on the extracted sample switch against 0.1 V (SIGNOFF FAIL). The
-sample switch was therefore taken back to its schematic in the converter's benches (design failure note on
-the sample switch's layout). No CI run has been made on that state, so the table below is still the last
-green run's.
-
-The figures below come from `.ci/run` on a clean clone of commit 918d4a6 (2026-12-26), which ran `signoff
-run` on signoff/comparator.toml (SIGNOFF PASS) and on signoff/pamsac.toml (SIGNOFF PASS, 44 of 44
-specification items met, faults 3 of 3 caught, signoff/pending empty; 149 tests passed). The comparator with
-its trim array is drawn and extracted: every bench simulates the netlist that Magic extracts from
-build/layout/comparator.gds, as each run's cells.spice shows ("comparator, extracted by Magic"). The sample
-switches with their boosters, the calibration and range switches, the arrays, their drivers and the range
-timing are still schematics with estimated wire loads, and the controller's kit cells are simulated from
-their own extracted layouts, so signoff labels the converter rows "on the schematic". The model rows come
+The figures below come from `.ci/run` on a clean clone of commit 1469708 (2026-12-27), which ran `signoff
+run` on the seven configurations in signoff/ (172 tests passed first). The six drawn blocks'
+configurations each ended in SIGNOFF PASS, and signoff/pamsac.toml ended in SIGNOFF FAIL (42 of 44 specification items met, planted
+faults 3 of 3 caught). Every converter bench simulates the netlists that Magic extracts from the comparator, the
+array sides, their drivers and the sample, calibration and range switches, as each run's cells.spice says
+("cap_dac, extracted by Magic"). The range timing's kit cells are simulated from the kit's own layouts with
+estimated wires between them, so signoff labels the converter rows "on the schematic". The model rows come
 from the Python model (model/), whose bench takes every figure it converts with from block runs of the same
-corner and mismatch sample.
+corner and mismatch sample on those netlists.
 
-Each row below gives the worst figure of that run, where it was found, and the netlist it came from.
+The table below is sign-off's results table of that run by row name, typed by `build/venv/bin/python
+doc/tables.py --results --markdown VALUES` from the run's values.csv; section 5 of the datasheet
+(doc/datasheet.rst) gives each row's full wording. The worst value is the one nearest its limit or furthest
+beyond it.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| Offset after calibration (offset_calibrated) | within 1.5 LSB | -0.92 to +0.65 LSB, 40 of 40 samples | ss, 1.62 V, -40 and 85 C | extracted comparator |
-| Offset before trim (offset_pretrim) | reported | -5.35 to +5.91 LSB | same | extracted comparator |
-| Final trim word (trim_in_range) | 1 to 62 | 20 to 43 | same | extracted comparator |
-| Offset after calibration at 1.5 V (stretch) | within 1.5 LSB | -0.71 to +0.20 LSB, 40 of 40 samples | ss, 1.5 V, -40 and 85 C | extracted comparator |
-| Calibration time (calibration_time) | at most 10 us | 2.32 us | tt | whole converter |
-| DC error, ten inputs (dc_error_typical) | at most 2 LSB | 1.09 LSB | tt | whole converter |
-| DC error, ten inputs (dc_error) | at most 4 LSB | 1.09, 0.55, 0.65 LSB | tt, ss, ff | whole converter |
-| Codes before CAL_DONE (no_early_code) | 0 | 0 | tt, ss, ff | whole converter |
-| Supply current (supply_current) | at most 150 uA | 34.3 uA | tt, 1.8 V, 1 MS/s | whole converter |
-| Reference current (reported) | reported | 3.19 uA | tt | whole converter |
-| Comparator resolution of 0.9 mV (comparator_resolve) | at most 12 ns | 5.01 ns | ss, 1.62 V, -40 C | extracted comparator |
-| Comparator input noise, estimate from .noise (comparator_noise) | at most 0.6 mV | 0.30, 0.23, 0.41 mV | tt, ss, ff | extracted comparator, estimate |
-| ENOB, 1.80 Vpp tone on bin 2039 of 4096 (enob) | at least 9.0 bit | 9.59 bit, worst of 20 samples | ss, 1.62 V, 85 C | model |
-| ENOB stretch (enob_stretch) | at least 9.3 bit | 9.59 bit, met | ss, 1.62 V, 85 C | model |
-| Code decreases on the noise-free ramp (monotonic) | 0 | 0 in 20 samples | ss, 1.62 V, 85 C | model |
-| Model against transistors, calibrated offset (model_agreement) | at most 1 LSB | 0.74 LSB, worst of 40 samples | ss, 1.62 V, -40 and 85 C | model and extracted comparator |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | Icarus | RTL |
-| Setup slack, hold slack, route violations | 0, 0, 0 | 6.57 ns, 0.103 ns, 0 | slow and fast, 5% derate | OpenROAD flow |
-| Full scale VREF / g (project, adc_range) | at least 0.90 V | 0.954, 0.963, 0.941 V | tt, ss, ff | whole converter |
-| Offset after the controller's calibration, +-10 mV shifted (project) | within 1.5 LSB | 0.98, 0.18, 0.33 LSB | tt, ss, ff | whole converter |
-| Trim words of the controller's own calibration, +10 and -10 mV (project) | 1 to 62 | 22 and 38, 17 and 44, 24 and 37 | tt, ss, ff | whole converter |
-| Top plate beyond a rail (project) | at most 0.3 V | stays 0.31 V inside (converter), 0.26 V inside (track) | ss | whole converter, schematic track |
-| Sampled-error harmonics, full-scale tone (project) | at most 0.2 mV | 0.024 mV at 85 C, 0.123 mV at -40 C | ss, 1.62 V | schematic switches, extracted comparator load |
-| Sampled gain error against the static gain (project) | within 2% | -0.025% at 85 C, -0.018% at -40 C | ss, 1.62 V | same |
-| Device voltage less vdd, junction forward bias, switch and booster (project) | at most 0.1 V, 0.3 V | 0.060 V, 0.238 V | ff (worst of tt, ss, ff) | schematic |
-| Break-before-make, gate off to range gates, range gates to drivers (project) | at least 0 ns | 0.74 ns, 0.68 ns | ff (worst of tt, ss, ff) | schematic |
-| DAC bit-8 settling at 25 ns (project) | at most 0.1 LSB | 0.0002 LSB | ss, -40 C | schematic |
-| Trim range, largest step, smallest step (project) | 20 mV, 1.32 mV, 0.05 mV | 22.4 mV, 1.20 mV, 0.61 mV | ss -40 C, ss 85 C, every corner | extracted comparator |
-| Wrong and unresolved decisions of 92 (project) | 0, 0 | 0, 0 | tt, ss, ff | extracted comparator |
-| Resolution with 40% margin (project, comparator_resolve_margin) | at most 7 ns | 5.01 ns | ss, 1.62 V, -40 C | extracted comparator |
-| Resolution at each calibrated offset (project, trimmed_resolve) | at most 12 ns | 5.02 ns worst of 20 samples | ss, 1.62 V, -40 C | extracted comparator |
-| Wrong decisions at each calibrated offset (project) | 0 | 0 of 80 | ss, -40 and 85 C | extracted comparator |
-| Undecided comparisons and slowest decision at 1.5 V (project) | 0, at most 12 ns | 0 in 40 runs, 8.10 ns | ss, 1.5 V, -40 and 85 C | extracted comparator |
-| Offset after trim, nominal die (project) | within 1.5 LSB | -0.60 LSB | tt | extracted comparator |
-| ENOB at slow and cold (project, enob_cold) | at least 9.0 bit | 9.68 bit, worst of 20 samples | ss, 1.62 V, -40 C | model |
-| Largest DNL of the noise-free ramp (project, model_dnl) | at most 1 LSB | 0.012 LSB | tt | model, weights from the typed array |
-| Comparator alone, decision delay (comparator.toml) | at most 12 ns | 5.02 ns | ss | extracted comparator |
+| Row | Limit | Worst | Where | Status | Source |
+| --- | --- | --- | --- | --- | --- |
+| offset_calibrated | at least -1.5, at most 1.5 | -1.4267 LSB | ss temp=-40 sample 5 | met | extracted blocks |
+| offset_pretrim | no limit | 0.44 LSB | ss temp=-40 sample 1 | measured (stretch) | extracted blocks |
+| trim_in_range | at least 1, at most 62 | 44 | ss temp=-40 sample 11 | met | extracted blocks |
+| offset_calibrated_1v5 | at least -1.5, at most 1.5 | -0.84 LSB | ss temp=85 vdd=1.5 sample 17 | met (stretch) | extracted blocks |
+| calibration_time | at most 10 | 2.3232 us | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| dc_error_typical | at most 2 | 1.2377 LSB | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| dc_error | at most 4 | 1.2377 LSB | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| no_early_code | at most 0 | 0 | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| supply_current | at most 150 | 34.271 uA | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| reference_current | no limit | 3.1394 uA | tt | measured on the schematic (stretch) | transistors, extracted blocks, range timing from kit cells |
+| comparator_resolve | at most 12 | 5.0024 ns | ss | met | extracted comparator, array and drivers |
+| comparator_noise | at most 0.6 | 0.40554 mV | ff | met on the schematic | extracted comparator, array and drivers, estimate |
+| enob | at least 9 | 9.5531 bit | ss temp=85 sample 6 | met on the schematic | model |
+| enob_stretch | at least 9.3 | 9.5531 bit | ss temp=85 sample 6 | met on the schematic (stretch) | model |
+| monotonic | at most 0 | 0 | ss temp=85 sample 1 | met on the schematic | model |
+| model_agreement | at most 1 | 0.69547 LSB | ss temp=85 sample 8 | met on the schematic | model |
+| logic_bench | at most 0 | 0 | tt | met | RTL in Icarus |
+| logic_reset | at most 0 | 0 | tt | met | RTL in Icarus |
+| setup_slack | at least 0 | 6.5736 ns | tt | met | OpenROAD flow |
+| hold_slack | at least 0 | 0.1034 ns | tt | met | OpenROAD flow |
+| route_violations | at most 0 | 0 | tt | met | OpenROAD flow |
+| track_harmonics | at most 0.2 | 0.02216 mV | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
+| track_gain | at least -2, at most 2 | -0.033702 % | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
+| track_harmonics_cold | at most 0.2 | 0.090604 mV | ss | met on the schematic | extracted blocks, range timing from kit cells |
+| track_gain_cold | at least -2, at most 2 | -0.024241 % | ss | met on the schematic | extracted blocks, range timing from kit cells |
+| switch_stress | at most 0.1 | 0.073927 V | ss | met on the schematic | extracted blocks, range timing from kit cells |
+| switch_junction | at most 0.3 | 0.2222 V | ff | met on the schematic | extracted blocks, range timing from kit cells |
+| break_before_make_gate | at least 0 | 0.7235 ns | ff | met on the schematic | extracted blocks, range timing from kit cells |
+| break_before_make_drive | at least 0 | 0.6628 ns | ff | met on the schematic | extracted blocks, range timing from kit cells |
+| track_top_excursion | at most 0.3 | -0.25057 V | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
+| dac_settling | at most 0.1 | 0.00045511 LSB | ss | met | extracted blocks |
+| adc_range | at least 0.9 | 0.94291 V | ff | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| adc_top_excursion | at most 0.3 | -0.2733 V | ss | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| adc_trim_in_range | at least 1, at most 62 | 17 | ss | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| adc_offset_trimmed | at least -1.5, at most 1.5 | 0.95943 LSB | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| trim_range | at least 20 | 22.236 mV | ss | met | extracted blocks |
+| trim_step | at most 1.32 | 1.2344 mV | ss temp=85 | met | extracted blocks |
+| trim_monotonic | at least 0.05 | 0.60938 mV | ss | met | extracted blocks |
+| comparator_decisions | at most 0 | 0 | tt | met | extracted blocks |
+| comparator_undecided | at most 0 | 0 | tt | met | extracted blocks |
+| trimmed_resolve | at most 12 | 34.743 ns | ss temp=-40 sample 9 | missed | extracted blocks |
+| trimmed_resolve_wrong | at most 0 | 1 | ss temp=-40 sample 9 | missed | extracted blocks |
+| comparator_resolve_margin | at most 7 | 5.0024 ns | ss | met | extracted comparator, array and drivers |
+| cal_undecided_1v5 | at most 0 | 0 | ss temp=-40 vdd=1.5 sample 1 | met | extracted blocks |
+| cal_decision_1v5 | at most 12 | 8.68 ns | ss temp=-40 vdd=1.5 sample 4 | met | extracted blocks |
+| cal_offset_typical | at least -1.5, at most 1.5 | -0.6 LSB | tt | met | extracted blocks |
+| enob_cold | at least 9 | 9.6335 bit | ss temp=-40 sample 10 | met on the schematic | model |
+| model_dnl | at most 1 | 0.19165 LSB | tt | met on the schematic | model |
 
-The planted faults were all caught: majority_two by the logic bench, trim_polarity by the nominal offset
-row, dac_bits_swapped (bits 6 and 7 exchanged where design/cap_dac.py types the array) by model_dnl, and
-centroid_swap by the comparator's lvs. CI took 4,635 s (77 minutes) of wall time on 8 cores, above the 60
-minutes aimed at (an earlier clean-clone run of commit dd09ded, with one more track run and one more trim
-run, took 4,365 s); the slowest converter run of each corner (five inputs, one calibration) took 49.7, 53.5
-and 47.4 CPU-minutes at tt, ss and ff, inside its 90-minute time-out, and each model run took 134 to 246
-CPU-seconds, on a machine loaded to about 11 runs on 8 cores. The model run stays above the 60 s planned
-because its threshold searches keep a 100 ps step with reltol 1e-4 (doc/failures/model_bench.rst), and the
-causes of the CI time are in doc/failures/ci_time.rst. signoff/pending, which CI prints, is empty. The
-crossings run outside CI are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
+The drawn blocks' own rows, each from its configuration in the same run and its extracted netlist, are
+given below.
+
+| Block | Row | Sign-off's line | Verdict |
+| --- | --- | --- | --- |
+| comparator | decision_delay | 5.015 ns (at most 12) at ss; 3 values from 2.3086 to 5.015 | pass |
+| cap_dac | bit_weight_error | 0.0958646 LSB (at most 0.5) at tt | pass |
+| dac_driver | driver_settling | 0.008903111 LSB (at most 0.1) at ss | pass |
+| sample_switch | switch_harmonics | 0.062807 mV (at most 0.2) at ss temp=85 | pass |
+| sample_switch | switch_stress | 0.0732965 V (at most 0.1) at ss; 3 values from 0.04927 to 0.073297 | pass |
+| cal_switch | cal_residual | 0.3196022 % (at most 0.65) at ss | pass |
+| range_switch | range_tracking | 0.8061639 ns (at most 1) at ss | pass |
+
+The run is red: trimmed_resolve and trimmed_resolve_wrong failed at ss, 1.62 V, -40 C, where samples 9 and 19 of 20 made no decision within the high phase at 0.9 mV either side of their calibrated offsets, in the first run with the extracted sample switch in the cal bench. Both rows are listed in signoff/pending with what was found so far (design failure note on trimmed resolution with the drawn sample switch). The planted faults were all caught: majority_two by the logic bench, trim_polarity by the nominal offset row, dac_bits_swapped by model_dnl on the extracted array, centroid_swap by the comparator's lvs and array_unit_rewired by the array's lvs. CI took 7,831 s of wall time on 8 cores, above the 60 minutes aimed at (design failure
+note on CI time); the slowest converter runs took 54.4 to 59.4 CPU-minutes, each model run 280 to 563 CPU-seconds and each long track run about 43 CPU-minutes, on a machine loaded to about 11 runs on 8 cores. That is above the 120 minutes within which a run must end, so this state does not land. signoff/pending, which CI prints, holds the range timing, the CI wall time and the two trimmed_resolve rows. The crossings run outside CI
+are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
 
 The drawn comparator (doc/comparator_layout.png, drawn by `doc/figures.py` from build/layout/comparator.gds) is shown below.
 
@@ -142,7 +152,7 @@ Magic, Netgen, KLayout and the OpenROAD flow scripts with the sky130hd platform,
 | model/ | the converter model (`converter.py`, `records.py`) and its long records (`long.py`) |
 | rtl/ | `sar_ctrl.sv`, the controller |
 | flow/ | synthesis onto sky130_fd_sc_hd (`synth.py`, which types the SPICE netlist) and the OpenROAD flow (`run.sh`) |
-| sim/BENCH/ | each bench's `tran.spi` (stimulus, which includes the measures), `tran.meas` (measures) and `tran.py` (post-processing), all sharing `sim/measure.py`; `sim/crossings.toml` adds the skewed corners; `sim/model/accept.py` and `sim/cal/shifted.py` set the model's and the converter's searches beside the cal deck's, outside CI |
-| signoff/ | the locked limits, `pamsac.toml`, one configuration of kind analog a drawn block (`comparator.toml`, `cap_dac.toml`, `dac_driver.toml`, `cal_switch.toml`, `range_switch.toml`; the sample switch's returns with its fix), `pending` |
+| sim/BENCH/ | each bench's `tran.spi` (stimulus, which includes the measures), `tran.meas` (measures) and `tran.py` (post-processing), all sharing `sim/measure.py` and `sim/decks.py`; `sim/edges/tran.spi` is typed by `sim/edges/edges.py` from the track deck; `sim/crossings.toml` adds the skewed corners; `sim/model/accept.py` and `sim/cal/shifted.py` set the model's and the converter's searches beside the cal deck's, outside CI |
+| signoff/ | the locked limits, `pamsac.toml`, one configuration of kind analog a drawn block (`comparator.toml`, `cap_dac.toml`, `dac_driver.toml`, `sample_switch.toml`, `cal_switch.toml`, `range_switch.toml`), `pending` |
 | tests/ | pytest of the measurement code, with its inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | doc/ | datasheet, design review table, design failure notes, and the scripts that draw its plots and tables (`figures.py`, `tables.py`, `area.py`) |
