@@ -96,6 +96,17 @@ def device_voltages(devices, waves, vdd):
     return {"stress_v": stress, "junction_v": junction}
 
 
+# switch instances of the track, edges and switch decks, with the nets on their ports
+SWITCHES = {"xswp": {"in": "inp", "out": "topp", "en": "en", "vdd": "vdd", "vss": "0"},
+            "xswn": {"in": "inn", "out": "topn", "en": "en", "vdd": "vdd", "vss": "0"}}
+SWITCH_CELL = "sample_switch"
+
+
+def switch_devices(cells):
+    """Every MOS device of both sample switches of a deck's netlist."""
+    return [device for name, nets in SWITCHES.items() for device in transistors(cells, SWITCH_CELL, name, nets)]
+
+
 def switch_traces(devices):
     """Traces that the device voltages need."""
     return sorted({node for _, _, nodes in devices for node in nodes if node is not None})

@@ -31,6 +31,9 @@ SAMPLES = 8
 RECORD  = ["* The tone's samples fall on its peaks, the sign alternating, after the",
            "* full-scale step at both extremes; sim/edges/edges.py sets the record."]
 DELAY   = "{track_end + 4*conversion - 7/(4*tone_frequency)}"
+MEASURES = ["* sim/track/tran.py --edges reads edges.raw for the device voltages, and",
+            "* turns the times below, printed in seconds with every digit (numdgt=17),",
+            "* into ns."]
 
 
 def deck(track_deck, track_measures):
@@ -53,6 +56,11 @@ def deck(track_deck, track_measures):
     measures = track_measures.read_text().splitlines()
     measures = [line.replace("write track.raw", "write edges.raw") for line in measures
                 if not line.startswith("* ==") and not line.startswith("* tran.meas")]
+    opening = [index for index, line in enumerate(measures) if line.startswith("* sim/track/tran.py reads track.raw")]
+    if len(opening) != 1:
+        raise SystemExit("the track measures' opening comment is not found once")
+    end = next(index for index in range(opening[0], len(measures)) if not measures[index].startswith("*"))
+    measures[opening[0]:end] = MEASURES
     body[include[0]:include[0] + 1] = measures
     head = ["* PAMSAC switch edges, both input extremes at every sampling edge", RULE,
             "* tran.spi  Sample and range switches at the tone's peaks, short record", RULE, NOTICE]

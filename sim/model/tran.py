@@ -190,15 +190,11 @@ def feedthrough_share(netlist, capacitance):
     port to its out port: an extraction's coupling, none on the schematic.
     The devices' own capacitance across the open channel is not counted.
     """
-    coupling, inside = 0.0, False
-    for line in measure.logical_lines(pathlib.Path(netlist).read_text()):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            inside = words[1] == "sample_switch"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and words[0].startswith("c") and {words[1], words[2]} == {"in", "out"}:
-            coupling += measure.spice_number(words[3])
+    cells = measure.subcircuits(pathlib.Path(netlist).read_text())
+    if "sample_switch" not in cells:
+        raise BenchError(f"{netlist} holds no sample_switch")
+    coupling = sum(measure.spice_number(words[3]) for words in cells["sample_switch"][1]
+                   if words[0].lower().startswith("c") and {words[1].lower(), words[2].lower()} == {"in", "out"})
     return max(coupling / (capacitance[side] + coupling) for side in SIDES)
 
 

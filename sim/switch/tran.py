@@ -14,11 +14,6 @@ import measure  # noqa: E402
 
 TRACES = ["v(en)", "v(topp)", "v(topn)", "v(srcp)", "v(srcn)"]
 
-# switch instances of the deck, with the nets on their ports
-SWITCHES = {"xswp": {"in": "inp", "out": "topp", "en": "en", "vdd": "vdd", "vss": "0"},
-            "xswn": {"in": "inn", "out": "topn", "en": "en", "vdd": "vdd", "vss": "0"}}
-SWITCH_CELL = "sample_switch"
-
 
 def switch_figures(time, waves, parameters, fclk):
     """Harmonics (mV rms), gain error (%) and static gain, as the track bench reads them."""
@@ -44,8 +39,7 @@ def main(argv=None):
         parameters = measure.deck_parameters(arguments.deck,
                                              ("tone_cycles", "samples", "tone_vpp", "conversion_cycles", "vdd"))
         cells = measure.subcircuits(arguments.cells.read_text())
-        devices = [device for name, nets in SWITCHES.items()
-                   for device in measure.transistors(cells, SWITCH_CELL, name, nets)]
+        devices = measure.switch_devices(cells)
         time, waves = measure.read_raw(arguments.raw, sorted(set(TRACES + measure.switch_traces(devices))))
         figures = switch_figures(time, waves, parameters, measure.corner_value("fclk"))
         figures.update(measure.device_voltages(devices, waves, parameters["vdd"]))

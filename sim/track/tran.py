@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import measure  # noqa: E402
-from measure import device_voltages, subcircuits, switch_traces, transistors  # noqa: E402,F401
+from measure import SWITCH_CELL, SWITCHES, device_voltages, subcircuits, switch_traces, transistors  # noqa: E402,F401
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -23,10 +23,6 @@ CODES             = 1024
 TIMES = ["sample_off", "range_start", "range_off", "drive_start", "gate_margin", "drive_margin",
          "release_off", "range_close", "release_margin"]
 
-# switch instances of the deck, with the nets on their ports
-SWITCHES = {"xswp": {"in": "inp", "out": "topp", "en": "en", "vdd": "vdd", "vss": "0"},
-            "xswn": {"in": "inn", "out": "topn", "en": "en", "vdd": "vdd", "vss": "0"}}
-SWITCH_CELL = "sample_switch"
 
 
 # ------------------------------------------------------------------------------
@@ -80,8 +76,7 @@ def main(argv=None):
     try:
         parameters = measure.deck_parameters(arguments.deck, ("tone_frequency", "tone_vpp", "samples", "vref", "vdd"))
         cells = subcircuits(arguments.cells.read_text())
-        devices = [device for name, nets in SWITCHES.items()
-                   for device in transistors(cells, SWITCH_CELL, name, nets)]
+        devices = measure.switch_devices(cells)
         names = ["v(en)", "v(topp)", "v(topn)", "v(srcp)", "v(srcn)"]
         time, waves = measure.read_raw(raw, sorted(set(names + switch_traces(devices))))
         figures = timing_figures(measure.read_log(arguments.log))
