@@ -69,7 +69,8 @@ xdrvn vss  vss  vss  vss  vss  vss  vss  vss  vss
 * search step starts on its trial word instead, because the controller sets
 * the word half a clock period ahead of the decision, about six time
 * constants of the cal switches, while 5 ns leaves on the plates the kick of
-* the trim lines that run beside the inputs.
+* the trim lines that run beside the inputs. The residual search starts on
+* the found word too, which the converter holds from then on.
 vt5   tw5  0    pwl(0 {vdd} {tword} {vdd} {tword+tedge} {vdd})
 vt4   tw4  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
 vt3   tw3  0    pwl(0 0 {tword} 0 {tword+tedge} 0)
@@ -241,6 +242,7 @@ while phase lt 3
   end
   if phase eq 1
     let word = code
+    let prev = code
   end
   if phase eq 2
     let offset_post = (low + high)/2
