@@ -18,3 +18,12 @@ def set_parameter(lines, name, value):
         raise DeckError(f"the deck sets .param {name} {len(found)} times, not once")
     lines[found[0]] = f".param {name:<17} = {value}"
     return lines
+
+
+def parameter(lines, name):
+    """The value of the one .param name, as written."""
+    pattern = re.compile(rf"^\.param\s+{name}\s*=\s*(\S+)")
+    found = [match.group(1) for line in lines if (match := pattern.match(line))]
+    if len(found) != 1:
+        raise DeckError(f"the deck sets .param {name} {len(found)} times, not once")
+    return found[0]

@@ -265,6 +265,38 @@ def rerun_environment(run):
     raise MeasureError(f"no spice/.spiceinit above {run}")
 
 
+def simulated_names(lines, netlist):
+    """The deck's lines with nets inside a drawn cell named as its extraction names them.
+
+    An extracted cell is flat, and signoff names a net n of its schematic's
+    instance x1 x1_n, so v(xswp.xboost.top) becomes v(xswp.xboost_top) where
+    the simulated sample_switch holds no instance xboost.
+    """
+    inner, cell = {}, None
+    for line in logical_lines(pathlib.Path(netlist).read_text()):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            cell = words[1]
+            inner[cell] = set()
+        elif words[0] == ".ends":
+            cell = None
+        elif cell is not None and words[0].startswith("x"):
+            inner[cell].add(words[0])
+    placed = {}
+    for line in lines:
+        words = line.split("$")[0].lower().split()
+        if words and words[0].startswith("x"):
+            placed[words[0]] = [word for word in words if "=" not in word][-1]
+
+    def renamed(match):
+        path = match.group(1).split(".")
+        if len(path) > 2 and path[1] not in inner.get(placed.get(path[0]), {path[1]}):
+            return f"v({path[0]}.{'_'.join(path[1:])})"
+        return match.group(0)
+
+    return [re.sub(r"v\(([^)]+)\)", renamed, line) for line in lines]
+
+
 def print_figures(figures):
     """Figures as "name = value" lines, six digits as ngspice echoes them."""
     for name, value in figures.items():
@@ -338,6 +370,14 @@ def held_tone(time, waves, samples, tone_vpp, frequency):
     the input tone's phasor, the held tone's gain against the static gain and
     the residual of its fit.
     """
+    edges, static_gain, instants, held, source = held_samples(time, waves, samples, tone_vpp)
+    input_phasor, gain, residual = tone_gain(instants, held, source, tone_vpp, frequency)
+    return edges, static_gain, instants, input_phasor, gain, residual
+
+
+def held_samples(time, waves, samples, tone_vpp):
+    """Sampling edges, static gain, and the tone's instants, held values over the
+    static gain and inputs of a track run."""
     enable = waves["v(en)"]
     held = waves["v(topp)"] - waves["v(topn)"]
     source = waves["v(srcp)"] - waves["v(srcn)"]
@@ -360,17 +400,23 @@ def held_tone(time, waves, samples, tone_vpp, frequency):
     static_gain = (step_held[0] - step_held[-1]) / (step_input[0] - step_input[-1])
     if not STATIC_GAIN_RANGE[0] < static_gain < STATIC_GAIN_RANGE[1]:
         raise MeasureError(f"static gain {static_gain:.4g} is outside {STATIC_GAIN_RANGE}")
-
-    # The gain is the held phasor projected on the input's phasor at the same
-    # instants, so an inverted tone reads -200 % and not 0 %.
     instants = edges[TRACK_STEPS:]
-    held_phasor, _, residual = fit_sine(instants, np.interp(instants + TRACK_HOLD, time, held) / static_gain,
-                                        frequency)
-    input_phasor, _, _ = fit_sine(instants, np.interp(instants, time, source), frequency)
+    return (edges, static_gain, instants, np.interp(instants + TRACK_HOLD, time, held) / static_gain,
+            np.interp(instants, time, source))
+
+
+def tone_gain(instants, held, source, tone_vpp, frequency):
+    """Input tone's phasor, held tone's gain against it, and the held fit's residual.
+
+    The gain is the held phasor projected on the input's phasor at the same
+    instants, so an inverted tone reads -200 % and not 0 %.
+    """
+    held_phasor, _, residual = fit_sine(instants, held, frequency)
+    input_phasor, _, _ = fit_sine(instants, source, frequency)
     if abs(abs(input_phasor) / (tone_vpp / 2) - 1) > 0.01:
         raise MeasureError(f"input tone is {abs(input_phasor):.4g} V, not {tone_vpp / 2:.4g} V")
     gain = (held_phasor * input_phasor.conjugate()).real / abs(input_phasor) ** 2
-    return edges, static_gain, instants, input_phasor, gain, residual
+    return input_phasor, gain, residual
 
 
 def sinad_db(record, signal_bin):

@@ -425,4 +425,4 @@ X0 xboost_top xboost_bottom sky130_fd_pr__cap_mim_m3_1 l=20 w=20
 def test_initial_conditions_follow_the_simulated_netlist(tmp_path, netlist, expected):
     path = tmp_path / "cells.spice"
     path.write_text(netlist)
-    assert bench.simulated_names(DECK_LINES, path)[1] == expected
+    assert measure.simulated_names(DECK_LINES, path)[1] == expected

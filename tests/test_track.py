@@ -29,29 +29,32 @@ PARAMETERS  = {"tone_frequency": FREQUENCY, "tone_vpp": 2 * AMPLITUDE, "samples"
                "vdd": SUPPLY}
 
 
-def source(time):
-    """Differential ideal input: full-scale step over two conversions, then the tone."""
+def source(time, delay=0.0):
+    """Differential ideal input: full-scale step over two conversions, then the tone, delay later."""
     tone_start = 2 * CONVERSION
     step = np.where(time < CONVERSION, 0.9, -0.9)
-    tone = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (time - tone_start))
-    return np.where(time < tone_start, step, tone)
+    tone = AMPLITUDE * np.sin(2 * np.pi * FREQUENCY * (time - tone_start - delay))
+    return np.where(time < tone_start, step, np.where(time < tone_start + delay, 0.0, tone))
 
 
-def bench(gain=0.0, third=0.0, fifth=0.0, offset=0.0, tracking=0.0, swap=False, attenuation=ATTENUATION):
+def bench(gain=0.0, third=0.0, fifth=0.0, offset=0.0, tracking=0.0, swap=False, attenuation=ATTENUATION,
+          samples=SAMPLES, delay=0.0):
     """Waveforms of the track bench with a held value of known error, attenuated as by the range units."""
     points, enable, held, ideal = [], [], [], []
-    for conversion in range(SAMPLES + 2):
+    for conversion in range(samples + 2):
         base = conversion * CONVERSION
         edge = base + TRACK_END
         if conversion < 2:
             value = attenuation * (source(np.array([edge]))[0] + tracking)
+        elif edge < 2 * CONVERSION + delay:
+            value = attenuation * offset
         else:
-            phase = 2 * np.pi * FREQUENCY * (edge - 2 * CONVERSION)
+            phase = 2 * np.pi * FREQUENCY * (edge - 2 * CONVERSION - delay)
             value = attenuation * (AMPLITUDE * (1 + gain) * np.sin(phase) + third * np.sin(3 * phase)
                                    + fifth * np.sin(5 * phase) + offset)
         previous = held[-1] if held else 0.0
         lag = tracking if conversion < 2 else 0.0
-        end = source(np.array([edge - 3e-9]))[0] + lag
+        end = source(np.array([edge - 3e-9]), delay)[0] + lag
         for time, level, top in ((base, 0.0, previous),
                                  (base + TRACK_START - 0.5e-9, 0.0, previous),
                                  (base + TRACK_START + 0.5e-9, SUPPLY, None),
@@ -62,9 +65,9 @@ def bench(gain=0.0, third=0.0, fifth=0.0, offset=0.0, tracking=0.0, swap=False, 
                                  (base + CONVERSION - 1e-9, 0.0, value)):
             points.append(time)
             enable.append(level)
-            held.append(source(np.array([time]))[0] if top is None else top)
+            held.append(source(np.array([time]), delay)[0] if top is None else top)
     time = np.array(points)
-    ideal = source(time)
+    ideal = source(time, delay)
     held = np.array(held)
     if swap:
         held = -held
@@ -355,6 +358,57 @@ def test_edges_samples_on_peaks():
     assert all(np.sign(tone[k]) != np.sign(tone[k + 1]) for k in range(3, len(tone) - 1))
     assert re.search(r"^\.param tone_delay\s*=\s*\{track_end \+ 4\*conversion - 7/\(4\*tone_frequency\)\}", text,
                      re.MULTILINE)
+
+
+# ------------------------------------------------------------------------------
+# Long record in pieces
+# ------------------------------------------------------------------------------
+pieces = load_bench("track", "pieces")
+RECORD = {"samples": SAMPLES, "tone_frequency": FREQUENCY, "tone_vpp": 2 * AMPLITUDE, "conversion_cycles": 14}
+
+
+def piece_folders(tmp_path, **errors):
+    """Raw files of the four pieces, each with the tone delay that pieces.py sets."""
+    per_piece = SAMPLES // pieces.PIECES
+    folders = []
+    for piece in range(pieces.PIECES):
+        folder = tmp_path / f"piece{piece}"
+        folder.mkdir()
+        delay = pieces.delay(piece, per_piece, CONVERSION, FREQUENCY)
+        time, waves = bench(samples=per_piece + pieces.LEAD, delay=delay, **errors)
+        write_raw(folder / "track.raw", time, with_switch_nodes(time, waves))
+        (folder / "run.log").write_text((CASES / "track_run.log").read_text())
+        folders.append(folder)
+    return folders
+
+
+def test_record_of_the_track_deck():
+    values = pieces.record()
+    assert values["samples"] == SAMPLES and values["tone_frequency"] == FREQUENCY
+
+
+def test_piece_delays_within_a_tone_period():
+    per_piece = SAMPLES // pieces.PIECES
+    delays = [pieces.delay(piece, per_piece, CONVERSION, FREQUENCY) for piece in range(pieces.PIECES)]
+    assert all(0 <= delay < 1 / FREQUENCY for delay in delays)
+
+
+@pytest.mark.parametrize("errors", [{}, {"third": 0.3e-3}, {"gain": 0.01, "fifth": 0.2e-3}])
+def test_pieces_read_as_one_record(tmp_path, errors):
+    cells = measure.subcircuits((CASES / "track_cells.spice").read_text())
+    found = pieces.figures(piece_folders(tmp_path, **errors), RECORD, CONVERSION, 0.9, SUPPLY, cells)
+    whole = tran.track_figures(*bench(**errors), PARAMETERS)
+    for name in ("harm_mv", "gain_error_pct", "static_gain"):
+        assert found[name] == pytest.approx(whole[name], rel=1e-6, abs=1e-9)
+
+
+def test_piece_with_a_missing_sample_fails(tmp_path):
+    folders = piece_folders(tmp_path)
+    time, waves = bench(samples=SAMPLES // pieces.PIECES + pieces.LEAD - 1)
+    write_raw(folders[2] / "track.raw", time, with_switch_nodes(time, waves))
+    cells = measure.subcircuits((CASES / "track_cells.spice").read_text())
+    with pytest.raises(measure.MeasureError):
+        pieces.figures(folders, RECORD, CONVERSION, 0.9, SUPPLY, cells)
 
 
 # ------------------------------------------------------------------------------

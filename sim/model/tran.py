@@ -87,41 +87,8 @@ def dac_deck(header, netlist):
                       *lines, *driver_sources(), f".include {HERE / 'tran.meas'}", ".end"]) + "\n"
 
 
-def simulated_names(lines, netlist):
-    """The deck's .ic lines with nets inside a drawn cell named as its extraction names them.
-
-    An extracted cell is flat, and signoff names a net n of its schematic's
-    instance x1 x1_n, so v(xswp.xboost.top) becomes v(xswp.xboost_top) where
-    the simulated sample_switch holds no instance xboost.
-    """
-    inner, cell = {}, None
-    for line in measure.logical_lines(pathlib.Path(netlist).read_text()):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            cell = words[1]
-            inner[cell] = set()
-        elif words[0] == ".ends":
-            cell = None
-        elif cell is not None and words[0].startswith("x"):
-            inner[cell].add(words[0])
-    placed = {}
-    for line in lines:
-        words = line.split("$")[0].lower().split()
-        if words and words[0].startswith("x"):
-            placed[words[0]] = [word for word in words if "=" not in word][-1]
-
-    def renamed(match):
-        path = match.group(1).split(".")
-        if len(path) > 2 and path[1] not in inner.get(placed.get(path[0]), {path[1]}):
-            return f"v({path[0]}.{'_'.join(path[1:])})"
-        return match.group(0)
-
-    return [re.sub(r"v\(([^)]+)\)", renamed, line) if line.lower().startswith(".ic") else line
-            for line in lines]
-
-
 def offset_deck(header, netlist):
-    lines = simulated_names(circuit_lines(CAL_DECK), netlist)
+    lines = measure.simulated_names(circuit_lines(CAL_DECK), netlist)
     return "\n".join(["* PAMSAC model bench, comparator offset and trim steps", f".include {header}",
                       f".include {netlist}", *lines, f".include {HERE / 'offset.meas'}", ".end"]) + "\n"
 

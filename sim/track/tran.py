@@ -38,24 +38,27 @@ def track_figures(time, waves, parameters):
     """Gain error (%), harmonics (mV rms), step settling (LSB) and top-plate excursion (V)."""
     edges, static_gain, _, _, gain, residual = measure.held_tone(
         time, waves, parameters["samples"], parameters["tone_vpp"], parameters["tone_frequency"])
+    figures = {"gain_error_pct": 100 * (gain - 1), "harm_mv": 1e3 * np.sqrt(np.mean(residual ** 2))}
+    figures.update(step_figures(time, waves, edges, static_gain, parameters))
+    return figures
 
-    lsb = 2 * parameters["vref"] / CODES
-    step_edge = edges[measure.TRACK_STEPS - 1] - TRACK_MARGIN
+
+def step_figures(time, waves, edges, static_gain, parameters):
+    """Step settling (LSB), static gain and top-plate excursion (V) of a track run."""
     held = waves["v(topp)"] - waves["v(topn)"]
     source = waves["v(srcp)"] - waves["v(srcn)"]
+    lsb = 2 * parameters["vref"] / CODES
+    step_edge = edges[measure.TRACK_STEPS - 1] - TRACK_MARGIN
     tracking = np.interp(step_edge, time, held) - np.interp(step_edge, time, source)
 
     # Excursion from the first sample on, because until then the plates are
     # still charging from an operating point that no conversion sees.
     running = time >= edges[0]
     plates = np.concatenate([waves["v(topp)"][running], waves["v(topn)"][running]])
-    excursion = max(plates.max() - parameters["vdd"], -plates.min())
     return {
-        "gain_error_pct": 100 * (gain - 1),
-        "harm_mv": 1e3 * np.sqrt(np.mean(residual ** 2)),
         "settle_lsb": abs(tracking) / lsb,
         "static_gain": static_gain,
-        "top_excursion_v": excursion,
+        "top_excursion_v": max(plates.max() - parameters["vdd"], -plates.min()),
     }
 
 
