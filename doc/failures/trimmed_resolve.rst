@@ -6,10 +6,11 @@ Trimmed resolution with the drawn sample switch
 
 In the CI run of commit 1469708, the first with the extracted sample switch
 in the cal bench, trimmed_resolve and trimmed_resolve_wrong failed at ss,
-1.62 V, -40 C: samples 9 and 19 of 20 made no decision within the high phase
-at 0.9 mV either side of their calibrated offsets (34.7 ns, the phase's end,
-against 12 ns), while the other 18 decided within 5.14 ns. Every other row
-of that run was met, the 85 C runs of the same rows too.
+1.62 V, -40 C: on samples 9 and 19 of 20, one of the two runs 0.9 mV either
+side of the calibrated offset gave the wrong decision, which the bench times
+to the end of the high phase (34.7 ns, against 12 ns), while the other 18
+decided within 5.14 ns. Every other row of that run was met, the 85 C runs
+of the same rows too.
 
 2 What was run
 --------------
@@ -19,14 +20,15 @@ Sample 9's cal deck from that run was rerun alone three ways:
 ==============================================  ==========  ===============
 Netlist                                         Trim word   Decision above
 ==============================================  ==========  ===============
-as in CI (extracted switch, bypass)             28          34.7 ns (none)
-extracted switch, no bypass                     28          34.7 ns (none)
+as in CI (extracted switch, bypass)             28          34.7 ns (wrong)
+extracted switch, no bypass                     28          34.7 ns (wrong)
 schematic switch of commit 3302a0f, no bypass   25          4.75 ns
 ==============================================  ==========  ===============
 
 Bypass is therefore not the cause. The schematic switch decides, but its
 netlist draws the mismatch in another order (trim word 25, not 28), so it is
-not the same die, and the cause is not isolated yet.
+not the same die; these three runs did not isolate the cause, which a run
+that printed every decision then showed (section 3).
 
 3 Cause
 -------
