@@ -335,11 +335,12 @@ def test_tone_phase_puts_the_tone_on_a_sine(start):
 
 def test_timed_keeps_the_cpu_of_its_own_run():
     cpu = {}
-    busy = [sys.executable, "-c", "sum(range(3 * 10 ** 7))"]
+    # the child spins until its own CPU time passes 0.5 s, on any machine
+    busy = [sys.executable, "-c", "import time\nwhile time.process_time() < 0.5: pass"]
     result = bench.timed(cpu, "busy", subprocess.run, busy)
     bench.timed(cpu, "idle", subprocess.run, [sys.executable, "-c", "pass"])
     assert result.returncode == 0
-    assert cpu["busy"] > 0.2
+    assert cpu["busy"] >= 0.5
     assert cpu["idle"] < cpu["busy"] / 2
 
 
