@@ -192,7 +192,7 @@ every bench reads.
 5 Characteristics
 =================
 
-The table below is sign-off's own results table (spec/table.md) of the CI run of commit 1469708
+The table below is sign-off's own results table (spec/table.md) of the CI run of commit 23ff775
 (2026-12-27), typed as reStructuredText by ``build/venv/bin/python doc/tables.py --results VALUES``, with
 the netlist behind each row added. The comparator, the array sides, their drivers and the sample, cal and
 range switches are simulated from the netlists that Magic extracts from their layouts (capacitance only) in
@@ -201,8 +201,7 @@ calls every converter row "on the schematic" because the range timing is kit cel
 between them, and the wiring between blocks keeps its estimated loads, as the top level is not drawn. Rows
 marked model come from the Python model with its block figures taken on those netlists (section 6). The
 worst value is the one nearest its limit or furthest beyond it, and its place names the corner,
-temperature and mismatch sample. The run is red on trimmed_resolve and trimmed_resolve_wrong at ss,
--40 C (samples 9 and 19), which signoff/pending lists with what was found.
+temperature and mismatch sample. Every binding row is met.
 
 .. list-table::
    :header-rows: 1
@@ -287,14 +286,14 @@ temperature and mismatch sample. The run is red on trimmed_resolve and trimmed_r
      - extracted comparator, array and drivers, estimate
    * - enob: ENOB, full-scale near-Nyquist tone, worst mismatch sample, model
      - at least 9
-     - 9.5531 bit
-     - ss temp=85 sample 6
+     - 9.5467 bit
+     - ss temp=85 sample 14
      - met on the schematic
      - model
    * - enob_stretch: ENOB stretch goal, model
      - at least 9.3
-     - 9.5531 bit
-     - ss temp=85 sample 6
+     - 9.5467 bit
+     - ss temp=85 sample 14
      - met on the schematic (stretch)
      - model
    * - monotonic: Code decreases over a slow full-scale ramp, worst mismatch sample, model
@@ -339,27 +338,57 @@ temperature and mismatch sample. The run is red on trimmed_resolve and trimmed_r
      - tt
      - met
      - OpenROAD flow
+   * - trim_range: Trim range, the smaller side of the 64-word sweep, extracted comparator
+     - at least 20
+     - 22.236 mV
+     - ss
+     - met
+     - extracted blocks
+   * - trim_step: Largest trim step, extracted comparator
+     - at most 1.32
+     - 1.2344 mV
+     - ss temp=85
+     - met
+     - extracted blocks
+   * - trim_monotonic: Smallest trim step, every step positive, extracted comparator
+     - at least 0.05
+     - 0.60938 mV
+     - ss
+     - met
+     - extracted blocks
+   * - comparator_decisions: Wrong decisions of 92 in the SAR order on floating plates, extracted comparator
+     - at most 0
+     - 0
+     - tt
+     - met
+     - extracted blocks
+   * - comparator_undecided: Decisions of 92 not resolved within 15 ns, extracted comparator
+     - at most 0
+     - 0
+     - tt
+     - met
+     - extracted blocks
    * - track_harmonics: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, extracted sample switches and array
      - at most 0.2
-     - 0.02216 mV
+     - 0.018915 mV
      - ss temp=85
      - met on the schematic
      - extracted blocks, range timing from kit cells
    * - track_gain: Sampled gain error against the static gain, full-scale 497.8 kHz tone, extracted sample switches and array
      - at least -2, at most 2
-     - -0.033702 %
+     - -0.032675 %
      - ss temp=85
      - met on the schematic
      - extracted blocks, range timing from kit cells
    * - track_harmonics_cold: Sampled-error harmonics, full-scale 497.8 kHz tone, rms, input-referred, slow, 1.62 V, -40 C, extracted sample switches and array
      - at most 0.2
-     - 0.090604 mV
+     - 0.089643 mV
      - ss
      - met on the schematic
      - extracted blocks, range timing from kit cells
    * - track_gain_cold: Sampled gain error against the static gain, full-scale 497.8 kHz tone, slow, 1.62 V, -40 C, extracted sample switches and array
      - at least -2, at most 2
-     - -0.024241 %
+     - -0.025871 %
      - ss
      - met on the schematic
      - extracted blocks, range timing from kit cells
@@ -389,7 +418,7 @@ temperature and mismatch sample. The run is red on trimmed_resolve and trimmed_r
      - extracted blocks, range timing from kit cells
    * - track_top_excursion: Largest swing of a top plate beyond either rail, full-scale tone with the range units' return, extracted sample switches and array
      - at most 0.3
-     - -0.25057 V
+     - -0.25059 V
      - ss temp=85
      - met on the schematic
      - extracted blocks, range timing from kit cells
@@ -423,47 +452,17 @@ temperature and mismatch sample. The run is red on trimmed_resolve and trimmed_r
      - tt
      - met on the schematic
      - transistors, extracted blocks, range timing from kit cells
-   * - trim_range: Trim range, the smaller side of the 64-word sweep, extracted comparator
-     - at least 20
-     - 22.236 mV
-     - ss
-     - met
-     - extracted blocks
-   * - trim_step: Largest trim step, extracted comparator
-     - at most 1.32
-     - 1.2344 mV
-     - ss temp=85
-     - met
-     - extracted blocks
-   * - trim_monotonic: Smallest trim step, every step positive, extracted comparator
-     - at least 0.05
-     - 0.60938 mV
-     - ss
-     - met
-     - extracted blocks
-   * - comparator_decisions: Wrong decisions of 92 in the SAR order on floating plates, extracted comparator
-     - at most 0
-     - 0
-     - tt
-     - met
-     - extracted blocks
-   * - comparator_undecided: Decisions of 92 not resolved within 15 ns, extracted comparator
-     - at most 0
-     - 0
-     - tt
-     - met
-     - extracted blocks
    * - trimmed_resolve: Resolution of 0.9 mV either side of each sample's calibrated offset, extracted comparator
      - at most 12
-     - 34.743 ns
-     - ss temp=-40 sample 9
-     - missed
+     - 5.1414 ns
+     - ss temp=-40 sample 3
+     - met
      - extracted blocks
    * - trimmed_resolve_wrong: Wrong or unresolved decisions at 0.9 mV either side of the calibrated offset, extracted comparator
      - at most 0
-     - 1
-     - ss temp=-40 sample 9
-     - missed
+     - 0
+     - ss temp=-40 sample 1
+     - met
      - extracted blocks
    * - comparator_resolve_margin: Comparator resolves 0.9 mV, loaded by DAC and trim array, with 40% of the 12 ns kept as margin, extracted comparator
      - at most 7
@@ -491,7 +490,7 @@ temperature and mismatch sample. The run is red on trimmed_resolve and trimmed_r
      - extracted blocks
    * - enob_cold: ENOB, full-scale near-Nyquist tone, worst mismatch sample, slow, 1.62 V, -40 C, model
      - at least 9
-     - 9.6335 bit
+     - 9.6311 bit
      - ss temp=-40 sample 10
      - met on the schematic
      - model
@@ -601,7 +600,7 @@ on that noise-free transfer; a weight slip shows in DNL and ENOB instead, which 
 6.1 Results
 -----------
 
-The model rows of the CI run of commit 1469708 are summarised below. Each condition runs 20 fixed-seed
+The model rows of the CI run of commit 23ff775 are summarised below, read from each run's model.json. Each condition runs 20 fixed-seed
 mismatch samples, and each sample takes its block figures from its own runs on the extracted blocks.
 
 .. list-table::
@@ -615,15 +614,15 @@ mismatch samples, and each sample takes its block figures from its own runs on t
    * - ENOB, 1.80 Vpp tone on bin 2039 of 4096
      - 9.55 to 9.61 bit
      - 9.63 to 9.70 bit
-     - 9.59 bit
+     - 9.58 bit
    * - Code decreases on the noise-free ramp
      - 0
      - 0
      - 0
    * - Model against transistors, calibrated offset
      - 0.01 to 0.70 LSB
-     - 0.01 to 0.56 LSB
-     - 0.69 LSB
+     - 0.01 to 0.60 LSB
+     - 0.57 LSB
    * - Largest DNL, noise-free ramp
      - 0.32 LSB (no missing code)
      - 0.32 LSB (no missing code)
@@ -651,10 +650,10 @@ mismatch samples, and each sample takes its block figures from its own runs on t
 
 The specification's ENOB row (9.0 bit) and its stretch (9.3 bit) are met at 85 C, and the project row
 enob_cold (9.0 bit) at -40 C. The two offsets differ where the model's five noisy votes end one trim word
-away from the transistors' noiseless search, by about one trim step. Each model run took 280 to 563
+away from the transistors' noiseless search, by about one trim step. Each model run took 94 to 228
 CPU-seconds (its run_cpu_s figure), above the 60 s planned, on a machine loaded to about 11 runs on 8
-cores. Split by block run, the means over the 40 sampled runs were 44 s for the DAC steps, 132 s for the
-offset and trim searches, 131 s for the short track run and 57 s for the noise estimate. The searches keep
+cores. Split by block run, the means over the 40 sampled runs were 18 s for the DAC steps, 53 s for the
+offset and trim searches, 61 s for the short track run and 25 s for the noise estimate. The searches keep
 a 100 ps step with reltol 1e-4, which holds their thresholds within 0.04 LSB of a 10 ps reference on the
 same die (``make model-accept``, design failure note on the model bench; that check was run on the typed
 array and schematic switches, not on this run's extracted blocks).
@@ -716,7 +715,7 @@ six-bit search of the trim word, one comparison a step, and measures the offset 
 before and after the trim on transistors with the extracted comparator. It then times the comparator and
 checks its decisions at 0.9 mV either side of each sample's calibrated offset. The model bench converts
 with each sample's own block figures. The table below is the output of ``build/venv/bin/python
-doc/tables.py VALUES`` on the values.csv of the CI run of commit 1469708. Samples met counts the samples
+doc/tables.py VALUES`` on the values.csv of the CI run of commit 23ff775. Samples met counts the samples
 inside the row's limit, and the worst value is the sample nearest the limit or furthest beyond it.
 
 .. list-table::
@@ -778,14 +777,14 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
      - -0.84 to +0.15
    * - trimmed_resolve
      - ss, 1.62 V, -40 C
-     - 18 of 20
-     - 34.74 ns
+     - 20 of 20
+     - 5.14 ns
      - 
      - 
    * - trimmed_resolve_wrong
      - ss, 1.62 V, -40 C
-     - 18 of 20
-     - 1
+     - 20 of 20
+     - 0
      - 
      - 
    * - trimmed_resolve_wrong
@@ -821,7 +820,7 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
    * - model_agreement
      - ss, 1.62 V, -40 C
      - 20 of 20
-     - 0.56 LSB
+     - 0.60 LSB
      - 
      - 
    * - model_agreement
@@ -829,7 +828,7 @@ inside the row's limit, and the worst value is the sample nearest the limit or f
      - 20 of 20
      - 0.70 LSB
      - 
-     -
+     - 
 
 The search ends on the word below the offset, so the residual is one-sided. The offsets of both temperatures
 before and after the trim are plotted below (doc/offset_trim.png, drawn by doc/figures.py from the same
@@ -840,7 +839,7 @@ run), with the specification's +-1.5 LSB dashed.
 8 Stretch rows
 ==============
 
-The rows below are printed by sign-off and gate nothing. Their figures in the CI run of commit 1469708 are
+The rows below are printed by sign-off and gate nothing. Their figures in the CI run of commit 23ff775 are
 given below.
 enob_cold, a stretch row before the sample switch was bootstrapped, is now a binding project row
 (section 5.1).
@@ -872,8 +871,11 @@ extracted netlist, capacitance only, in every bench that holds them, as the comp
 was first taken back to its schematic, when its extraction read 0.118 V on switch_stress at ss, -40 C in the
 CI run of commit dcff92b; with its hold pull-up widened from 2 to 4 um it reads 0.073 V on its own bench
 (design failure note on the sample switch's layout). The range timing and the clock and sample buffers are
-kit cells, simulated from the kit's own layouts, with estimated wires between the range timing's cells. The
-top level is not drawn yet, so the wiring between blocks keeps its estimated loads in design/pamsac.spice.
+kit cells, with estimated wires between the range timing's cells. The buffers are simulated from the kit's
+own layouts, extracted, in every bench; the range timing's cells are too in the converter, model and track
+benches, which name them, and from the kit's netlists in the edges bench, whose deck names only
+range_timing. The top level is not drawn yet, so the wiring between blocks keeps its estimated loads in
+design/pamsac.spice.
 
 The array side (layout/cap_dac.py) holds its 1,024 half units in 32 rows of 32 at a pitch of 2.5 by 3.0 um,
 with the capm gaps of 1.5 um that keep each bottom plate 1.34 um from its neighbours' capm. Rows k and 31 - k
@@ -893,7 +895,7 @@ capacitor. The cal and range switches (layout/tgate.py) are transmission gates w
 inverters, the LVT devices drawn in wide fingers because the kit's LVT models raise a narrow finger's
 threshold.
 
-The table below gives each drawn block's own row from its configuration in the CI run of commit dcff92b.
+The table below gives each drawn block's own rows from its configuration in the CI run of commit 23ff775.
 Each figure comes from the block's extracted netlist.
 
 .. list-table::
@@ -923,8 +925,13 @@ Each figure comes from the block's extracted netlist.
    * - sample_switch
      - switch_harmonics: sampled-error harmonics of the pair on the top-plate load, 31 samples of a 483.9 kHz full-scale tone
      - at most 0.2 mV
-     - 0.085 mV
+     - 0.063 mV
      - ss, 85 C
+   * - sample_switch
+     - switch_stress: largest |Vgs|, |Vgd| or |Vds| of the pair and its boosters less vdd, 31 samples of a 483.9 kHz full-scale tone
+     - at most 0.1 V
+     - 0.073 V
+     - ss, -40 C
    * - cal_switch
      - cal_residual: differential top-plate kick left half a clock period later
      - at most 0.65%
@@ -948,7 +955,7 @@ every decision (section 6). On the block figures that the same run stored for it
 without it and 9.43 bit with three times it.
 
 The table below is the output of ``build/venv/bin/python doc/area.py --build BUILD`` on the build folder of
-the CI run of commit dcff92b. Drawn blocks take sign-off's area figures, and the controller takes the die of
+the CI run of commit 23ff775. Drawn blocks take sign-off's area figures, and the controller takes the die of
 the OpenROAD flow's placed and routed layout where the flow ran.
 
 .. list-table::
@@ -971,9 +978,9 @@ the OpenROAD flow's placed and routed layout where the flow ran.
      - 36 transistors each
      - 1,476
      - extracted layout
-   * - sample switches with boosters, 2 of 965 um2
+   * - sample switches with boosters, 2 of 955 um2
      - 17 transistors, 1 cap_mim_m3_1 each
-     - 1,930
+     - 1,910
      - extracted layout
    * - calibration switches, 2 of 137 um2
      - 4 transistors each
@@ -997,7 +1004,7 @@ the OpenROAD flow's placed and routed layout where the flow ran.
      - placed and routed
    * - total
      -
-     - 37,322
+     - 37,302
      - sum of the rows
 
 Each drawn block's area is sign-off's figure BLOCK.area_um2 in build/signoff/BLOCK/report.json, times its instances in design/pamsac.spice. The N side's array and drivers are the P side's cells, to be placed mirrored about the comparator's axis when the top level is drawn.

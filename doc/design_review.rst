@@ -357,6 +357,8 @@ drawn. The table below keeps the two findings on that step with their fixes.
        43.4 CPU-minutes, against 53.5 with the typed array) were timed alone before the blocks were listed
        (design failure note on CI time, section 4). CI with every block extracted took 5,550 s at commit
        dcff92b. The edge rows then moved to a short record and device bypass was set (same note, section
-       5); CI took 7,831 s at commit 1469708, above the hour on 8 cores and above the two hours a run may take; it is listed in
-       signoff/pending.
+       5); CI took 7,831 s at commit 1469708, above the two hours a run may take. The track bench's long
+       record then ran as four pieces side by side, the block configurations beside the converter's, and
+       the longest project runs first (same note, sections 7 and 8): CI took 3,512 s at commit 23ff775,
+       within the hour by 88 s.
      - CI wall time and the slowest runs in the README; signoff/pending

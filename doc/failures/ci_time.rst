@@ -145,3 +145,86 @@ last at about 43 CPU-minutes each. Bypass did not shorten the converter runs
 beyond the machine's spread. The cuts left are a leaner controller, the
 track record split into runs side by side, and fewer threshold-search runs
 in the cal and model benches; none was made.
+
+
+7 The track record in pieces
+----------------------------
+
+In the CI run of commit 1469708 the two long track runs started only after
+the 40 model runs and ended last, at about 43 CPU-minutes each. The track
+bench now runs its 228-sample record as four ngspice runs of 57 samples side
+by side (sim/track/pieces.py, a command bench). Piece k delays its tone by
+(2 - 57k) conversions modulo the tone's period, so that its third tone
+sample has the phase of sample 57k of the single run; its first two tone
+samples, taken while its tone starts, are dropped, and the tone is fitted on
+the 228 samples of the four pieces together. A sample's tracking error is
+gone within its three track cycles, so the pieces hold what the single run
+holds. Both forms were run on the same netlist at ss (the single run by
+``signoff sim signoff/pamsac.toml track --corner ss``, the pieces by hand on
+that run's cells.spice and header, other runs beside them):
+
+=====================  ================  ================  ===============
+Condition              Figure            Single run        Four pieces
+=====================  ================  ================  ===============
+ss, 1.62 V, -40 C      track harmonics   0.0906 mV         0.0903 mV
+ss, 1.62 V, -40 C      track gain error  -0.0242 %         -0.0241 %
+ss, 1.62 V, 85 C       track harmonics   0.0222 mV         0.0230 mV
+ss, 1.62 V, 85 C       track gain error  -0.0337 %         -0.0336 %
+=====================  ================  ================  ===============
+
+At -40 C the single run took 14.6 minutes of wall time, the pieces 5.1
+minutes (18.7 CPU-minutes for the four); at 85 C the pieces took 6.4 minutes
+(21.6 CPU-minutes). The 85 C harmonics, a tenth of their 0.2 mV limit, move
+by 0.8 uV, within the reltol of 1e-4 on a 0.9 V tone.
+
+A command bench names its cells, and sign-off writes the range timing's kit
+cells twice into its cells.spice where they are named: extracted first, then
+the kit's netlists that range_timing's schematic brings. ngspice keeps the
+first definition and warns of the second, as it does in the converter and
+model benches, so the track bench in CI simulates the range timing's kit
+cells from their extraction, where the single-run deck and the edges deck
+take the kit's netlists. In the CI run of commit b224943 the pieces read
+0.0189 mV and 0.0896 mV of harmonics at 85 C and -40 C.
+
+Three smaller changes went with the pieces. The six block configurations
+run beside the converter's in .ci/run, each log printed whole once the
+converter's run has ended. The project rows of the trim sweep and the
+decision sequence, the longest single runs after the track pieces, come
+first among the project rows, since sign-off starts the runs in the order of
+the rows that need them. The test of the model bench's CPU accounting asked
+a fixed sum to take more than 0.2 CPU-s, and it took 0.199 s on an idle
+machine, which stopped a CI start in make check; its child now spins until
+its own CPU time passes 0.5 s.
+
+Stopping each search run once the SR latch holds its decision, as the model
+bench's offset searches do, was tried on the cal bench and the trim sweep and
+not taken. On the cal bench at ss (80 runs) it saved about 12 % of the CPU
+time, but 15 of the 81 runs moved an offset by one to 23 search steps and 3
+ended on another trim word. The stop conditions change ngspice's step
+sequence from the start of a run: on sample 6 at ss, -40 C, word 31, the
+same die's run with stops resolved the latch the other way at 0.87 mV from
+that word's threshold, where the run without stops and the residual search
+agree. The cal and trim benches keep their full-length runs, and the model
+bench keeps the stops that its searches were accepted with against a 10 ps
+reference (design failure note on the model bench).
+
+8 Outcome
+---------
+
+`.ci/run` on a clean clone of commit b224943, with the track pieces and the
+block configurations beside the converter's, was green in 3,772 s. The
+converter runs started 8 minutes in, after the 80 cal runs, and ended 51
+minutes in; the 41 model runs took 124 to 230 CPU-s each, against 280 to 563
+in the run of commit 1469708; the track pieces ran from 38 to 53 minutes in,
+and the trim sweeps and decision sequences, started after them, ended last,
+61 minutes in.
+
+`.ci/run` on a clean clone of commit 23ff775, with the trim and sequence rows
+ahead of the other project rows, was green in 3,512 s, within the hour, with
+the same figures. The converter runs took 33.9 to 37.7 CPU-minutes (8 to 45
+minutes in), the model runs 94 to 228 CPU-s, the trim sweeps and decision
+sequences about 8 to 10 CPU-minutes each (39 to 55 minutes in), and the
+track pieces about 4 to 6 CPU-minutes each (46 to 57 minutes in); the
+planted faults took 85 s at the end. The machine carried about 11 runs on 8
+cores from the converter runs' start to the last pieces, so the hour holds
+with 88 s to spare and a slower machine may not keep it.

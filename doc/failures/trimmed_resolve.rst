@@ -72,3 +72,10 @@ offset_calibrated       -1.43 LSB            -1.43 LSB (sample 5, same)
 Samples 9 and 19 now read residuals of +0.914 mV and +1.008 mV with the same
 trim words (28 and 30) and resolve in 4.53 ns and 4.67 ns. No design was
 changed.
+
+5 Status
+--------
+
+Both rows are met in the CI runs of commits b224943 and 23ff775
+(trimmed_resolve 5.14 ns at sample 3, trimmed_resolve_wrong 0 in 40 runs),
+and they are off the pending list.

@@ -35,13 +35,13 @@ buffers and the controller's cells are simulated from the kit's own layouts; the
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1469708 (2026-12-27), which ran `signoff
-run` on the seven configurations in signoff/ (172 tests passed first). The six drawn blocks'
-configurations each ended in SIGNOFF PASS, and signoff/pamsac.toml ended in SIGNOFF FAIL (42 of 44 specification items met, planted
-faults 3 of 3 caught). Every converter bench simulates the netlists that Magic extracts from the comparator, the
-array sides, their drivers and the sample, calibration and range switches, as each run's cells.spice says
-("cap_dac, extracted by Magic"). The range timing's kit cells are simulated from the kit's own layouts with
-estimated wires between them, so signoff labels the converter rows "on the schematic". The model rows come
+The figures below come from `.ci/run` on a clean clone of commit 23ff775 (2026-12-27), which ran `signoff
+run` on the seven configurations in signoff/ (178 tests passed first). All seven ended in SIGNOFF PASS:
+signoff/pamsac.toml with 44 of 44 specification items met and planted faults 3 of 3 caught, and the six
+drawn blocks' configurations each with their own rows. Every converter bench simulates the netlists that
+Magic extracts from the comparator, the array sides, their drivers and the sample, calibration and range
+switches, as each run's cells.spice says ("cap_dac, extracted by Magic"). The range timing is kit cells with
+estimated wires between them, not drawn, so signoff labels the converter rows "on the schematic". The model rows come
 from the Python model (model/), whose bench takes every figure it converts with from block runs of the same
 corner and mismatch sample on those netlists.
 
@@ -64,8 +64,8 @@ beyond it.
 | reference_current | no limit | 3.1394 uA | tt | measured on the schematic (stretch) | transistors, extracted blocks, range timing from kit cells |
 | comparator_resolve | at most 12 | 5.0024 ns | ss | met | extracted comparator, array and drivers |
 | comparator_noise | at most 0.6 | 0.40554 mV | ff | met on the schematic | extracted comparator, array and drivers, estimate |
-| enob | at least 9 | 9.5531 bit | ss temp=85 sample 6 | met on the schematic | model |
-| enob_stretch | at least 9.3 | 9.5531 bit | ss temp=85 sample 6 | met on the schematic (stretch) | model |
+| enob | at least 9 | 9.5467 bit | ss temp=85 sample 14 | met on the schematic | model |
+| enob_stretch | at least 9.3 | 9.5467 bit | ss temp=85 sample 14 | met on the schematic (stretch) | model |
 | monotonic | at most 0 | 0 | ss temp=85 sample 1 | met on the schematic | model |
 | model_agreement | at most 1 | 0.69547 LSB | ss temp=85 sample 8 | met on the schematic | model |
 | logic_bench | at most 0 | 0 | tt | met | RTL in Icarus |
@@ -73,32 +73,32 @@ beyond it.
 | setup_slack | at least 0 | 6.5736 ns | tt | met | OpenROAD flow |
 | hold_slack | at least 0 | 0.1034 ns | tt | met | OpenROAD flow |
 | route_violations | at most 0 | 0 | tt | met | OpenROAD flow |
-| track_harmonics | at most 0.2 | 0.02216 mV | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
-| track_gain | at least -2, at most 2 | -0.033702 % | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
-| track_harmonics_cold | at most 0.2 | 0.090604 mV | ss | met on the schematic | extracted blocks, range timing from kit cells |
-| track_gain_cold | at least -2, at most 2 | -0.024241 % | ss | met on the schematic | extracted blocks, range timing from kit cells |
-| switch_stress | at most 0.1 | 0.073927 V | ss | met on the schematic | extracted blocks, range timing from kit cells |
-| switch_junction | at most 0.3 | 0.2222 V | ff | met on the schematic | extracted blocks, range timing from kit cells |
-| break_before_make_gate | at least 0 | 0.7235 ns | ff | met on the schematic | extracted blocks, range timing from kit cells |
-| break_before_make_drive | at least 0 | 0.6628 ns | ff | met on the schematic | extracted blocks, range timing from kit cells |
-| track_top_excursion | at most 0.3 | -0.25057 V | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
-| dac_settling | at most 0.1 | 0.00045511 LSB | ss | met | extracted blocks |
-| adc_range | at least 0.9 | 0.94291 V | ff | met on the schematic | transistors, extracted blocks, range timing from kit cells |
-| adc_top_excursion | at most 0.3 | -0.2733 V | ss | met on the schematic | transistors, extracted blocks, range timing from kit cells |
-| adc_trim_in_range | at least 1, at most 62 | 17 | ss | met on the schematic | transistors, extracted blocks, range timing from kit cells |
-| adc_offset_trimmed | at least -1.5, at most 1.5 | 0.95943 LSB | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
 | trim_range | at least 20 | 22.236 mV | ss | met | extracted blocks |
 | trim_step | at most 1.32 | 1.2344 mV | ss temp=85 | met | extracted blocks |
 | trim_monotonic | at least 0.05 | 0.60938 mV | ss | met | extracted blocks |
 | comparator_decisions | at most 0 | 0 | tt | met | extracted blocks |
 | comparator_undecided | at most 0 | 0 | tt | met | extracted blocks |
-| trimmed_resolve | at most 12 | 34.743 ns | ss temp=-40 sample 9 | missed | extracted blocks |
-| trimmed_resolve_wrong | at most 0 | 1 | ss temp=-40 sample 9 | missed | extracted blocks |
+| track_harmonics | at most 0.2 | 0.018915 mV | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
+| track_gain | at least -2, at most 2 | -0.032675 % | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
+| track_harmonics_cold | at most 0.2 | 0.089643 mV | ss | met on the schematic | extracted blocks, range timing from kit cells |
+| track_gain_cold | at least -2, at most 2 | -0.025871 % | ss | met on the schematic | extracted blocks, range timing from kit cells |
+| switch_stress | at most 0.1 | 0.073927 V | ss | met on the schematic | extracted blocks, range timing from kit cells |
+| switch_junction | at most 0.3 | 0.2222 V | ff | met on the schematic | extracted blocks, range timing from kit cells |
+| break_before_make_gate | at least 0 | 0.7235 ns | ff | met on the schematic | extracted blocks, range timing from kit cells |
+| break_before_make_drive | at least 0 | 0.6628 ns | ff | met on the schematic | extracted blocks, range timing from kit cells |
+| track_top_excursion | at most 0.3 | -0.25059 V | ss temp=85 | met on the schematic | extracted blocks, range timing from kit cells |
+| dac_settling | at most 0.1 | 0.00045511 LSB | ss | met | extracted blocks |
+| adc_range | at least 0.9 | 0.94291 V | ff | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| adc_top_excursion | at most 0.3 | -0.2733 V | ss | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| adc_trim_in_range | at least 1, at most 62 | 17 | ss | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| adc_offset_trimmed | at least -1.5, at most 1.5 | 0.95943 LSB | tt | met on the schematic | transistors, extracted blocks, range timing from kit cells |
+| trimmed_resolve | at most 12 | 5.1414 ns | ss temp=-40 sample 3 | met | extracted blocks |
+| trimmed_resolve_wrong | at most 0 | 0 | ss temp=-40 sample 1 | met | extracted blocks |
 | comparator_resolve_margin | at most 7 | 5.0024 ns | ss | met | extracted comparator, array and drivers |
 | cal_undecided_1v5 | at most 0 | 0 | ss temp=-40 vdd=1.5 sample 1 | met | extracted blocks |
 | cal_decision_1v5 | at most 12 | 8.68 ns | ss temp=-40 vdd=1.5 sample 4 | met | extracted blocks |
 | cal_offset_typical | at least -1.5, at most 1.5 | -0.6 LSB | tt | met | extracted blocks |
-| enob_cold | at least 9 | 9.6335 bit | ss temp=-40 sample 10 | met on the schematic | model |
+| enob_cold | at least 9 | 9.6311 bit | ss temp=-40 sample 10 | met on the schematic | model |
 | model_dnl | at most 1 | 0.19165 LSB | tt | met on the schematic | model |
 
 The drawn blocks' own rows, each from its configuration in the same run and its extracted netlist, are
@@ -114,9 +114,20 @@ given below.
 | cal_switch | cal_residual | 0.3196022 % (at most 0.65) at ss | pass |
 | range_switch | range_tracking | 0.8061639 ns (at most 1) at ss | pass |
 
-The run is red: trimmed_resolve and trimmed_resolve_wrong failed at ss, 1.62 V, -40 C, where samples 9 and 19 of 20 made no decision within the high phase at 0.9 mV either side of their calibrated offsets, in the first run with the extracted sample switch in the cal bench. Both rows are listed in signoff/pending with what was found so far (design failure note on trimmed resolution with the drawn sample switch). The planted faults were all caught: majority_two by the logic bench, trim_polarity by the nominal offset row, dac_bits_swapped by model_dnl on the extracted array, centroid_swap by the comparator's lvs and array_unit_rewired by the array's lvs. CI took 7,831 s of wall time on 8 cores, above the 60 minutes aimed at (design failure
-note on CI time); the slowest converter runs took 54.4 to 59.4 CPU-minutes, each model run 280 to 563 CPU-seconds and each long track run about 43 CPU-minutes, on a machine loaded to about 11 runs on 8 cores. That is above the 120 minutes within which a run must end, so this state does not land. signoff/pending, which CI prints, holds the range timing, the CI wall time and the two trimmed_resolve rows. The crossings run outside CI
-are in doc/crossings.rst, and the datasheet is doc/datasheet.rst.
+The run is green. trimmed_resolve and trimmed_resolve_wrong, red in the CI run of commit 1469708 on two
+samples at ss, -40 C, are met: the cal bench's residual search started on the last trial word instead of the
+found one, and the trim lines' move turned its first decision (design failure note on trimmed resolution
+with the drawn sample switch). The planted faults were all caught: majority_two by the logic bench,
+trim_polarity by the nominal offset row, dac_bits_swapped by model_dnl on the extracted array, centroid_swap
+by the comparator's lvs and array_unit_rewired by the array's lvs. CI took 3,512 s of wall time on 8 cores,
+within the 60 minutes aimed at by 88 s (design failure note on CI time, sections 7 and 8): the converter
+runs took 33.9 to 37.7 CPU-minutes each (two ngspice runs side by side), each model run 94 to 228
+CPU-seconds, each trim sweep about 8.5 to 10.4 and each decision sequence about 8.1 to 9.2 CPU-minutes, and
+each of the track bench's four pieces about 3.8 to 5.9 CPU-minutes (read once a minute while CI ran), on a
+machine loaded to about 11 runs on 8 cores. The run
+before it, of commit b224943 with the same figures, took 3,772 s. signoff/pending, which CI prints, holds
+the range timing. The crossings run outside CI are in doc/crossings.rst, and the datasheet is
+doc/datasheet.rst.
 
 The drawn comparator (doc/comparator_layout.png, drawn by `doc/figures.py` from build/layout/comparator.gds) is shown below.
 
@@ -152,7 +163,7 @@ Magic, Netgen, KLayout and the OpenROAD flow scripts with the sky130hd platform,
 | model/ | the converter model (`converter.py`, `records.py`) and its long records (`long.py`) |
 | rtl/ | `sar_ctrl.sv`, the controller |
 | flow/ | synthesis onto sky130_fd_sc_hd (`synth.py`, which types the SPICE netlist) and the OpenROAD flow (`run.sh`) |
-| sim/BENCH/ | each bench's `tran.spi` (stimulus, which includes the measures), `tran.meas` (measures) and `tran.py` (post-processing), all sharing `sim/measure.py` and `sim/decks.py`; `sim/edges/tran.spi` is typed by `sim/edges/edges.py` from the track deck; `sim/crossings.toml` adds the skewed corners; `sim/model/accept.py` and `sim/cal/shifted.py` set the model's and the converter's searches beside the cal deck's, outside CI |
+| sim/BENCH/ | each bench's `tran.spi` (stimulus, which includes the measures), `tran.meas` (measures) and `tran.py` (post-processing), all sharing `sim/measure.py` and `sim/decks.py`; `sim/edges/tran.spi` is typed by `sim/edges/edges.py` from the track deck, and `sim/track/pieces.py` runs the track deck's record as four runs side by side; `sim/crossings.toml` adds the skewed corners; `sim/model/accept.py` and `sim/cal/shifted.py` set the model's and the converter's searches beside the cal deck's, outside CI |
 | signoff/ | the locked limits, `pamsac.toml`, one configuration of kind analog a drawn block (`comparator.toml`, `cap_dac.toml`, `dac_driver.toml`, `sample_switch.toml`, `cal_switch.toml`, `range_switch.toml`), `pending` |
 | tests/ | pytest of the measurement code, with its inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | doc/ | datasheet, design review table, design failure notes, and the scripts that draw its plots and tables (`figures.py`, `tables.py`, `area.py`) |
