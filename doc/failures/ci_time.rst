@@ -227,4 +227,6 @@ sequences about 8 to 10 CPU-minutes each (39 to 55 minutes in), and the
 track pieces about 4 to 6 CPU-minutes each (46 to 57 minutes in); the
 planted faults took 85 s at the end. The machine carried about 11 runs on 8
 cores from the converter runs' start to the last pieces, so the hour holds
-with 88 s to spare and a slower machine may not keep it.
+with 88 s to spare and a slower machine may not keep it. A run of commit
+7d4fd6d, which changed documents and the pending list only, took 3,459 s
+with the same figures.

@@ -125,7 +125,8 @@ runs took 33.9 to 37.7 CPU-minutes each (two ngspice runs side by side), each mo
 CPU-seconds, each trim sweep about 8.5 to 10.4 and each decision sequence about 8.1 to 9.2 CPU-minutes, and
 each of the track bench's four pieces about 3.8 to 5.9 CPU-minutes (read once a minute while CI ran), on a
 machine loaded to about 11 runs on 8 cores. The run
-before it, of commit b224943 with the same figures, took 3,772 s. signoff/pending, which CI prints, holds
+before it, of commit b224943 with the same figures, took 3,772 s, and the run after it, of commit 7d4fd6d
+(these documents and the pending list), 3,459 s with the same figures. signoff/pending, which CI prints, holds
 the range timing. The crossings run outside CI are in doc/crossings.rst, and the datasheet is
 doc/datasheet.rst.
 
