@@ -257,6 +257,32 @@ def run_ngspice(folder, name, text, environment=None):
     return (folder / f"{name}.log").read_text(errors="replace")
 
 
+def run_side_by_side(decks):
+    """Writes each deck as run.sp in its folder, runs all side by side into
+    run.log, and returns the folders; an exit code or an error line fails."""
+    folders, processes = [], []
+    for folder, text in decks:
+        folder = pathlib.Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(text)
+        log = open(folder / "run.log", "w")
+        processes.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                           stdout=log, stderr=subprocess.STDOUT), log))
+        folders.append(folder)
+    failed = []
+    for (process, log), folder in zip(processes, folders):
+        if process.wait() != 0:
+            failed.append(folder.name)
+        log.close()
+    for folder in folders:
+        text = (folder / "run.log").read_text(errors="replace")
+        if any(line.lstrip().startswith("Error") for line in text.splitlines()):
+            failed.append(f"{folder.name} (error in log)")
+    if failed:
+        raise MeasureError(f"ngspice failed in {', '.join(failed)}")
+    return folders
+
+
 def rerun_environment(run):
     """The environment of a signoff run's deck rerun by hand: its spice/ start-up folder."""
     for parent in pathlib.Path(run).resolve().parents:

@@ -6,7 +6,6 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -136,27 +135,9 @@ def deck_text(codes, header, netlist, offset, devices):
 def simulate(run_dir, header, netlist):
     """Starts every run, waits for all, and returns their folders."""
     devices = offset_devices(pathlib.Path(netlist).read_text())
-    folders, processes = [], []
-    for index, (codes, offset) in enumerate(RUNS):
-        folder = pathlib.Path(run_dir) / f"run{index}"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "run.sp").write_text(deck_text(codes, header, netlist, offset, devices))
-        log = open(folder / "run.log", "w")
-        processes.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                           stdout=log, stderr=subprocess.STDOUT), log))
-        folders.append(folder)
-    failed = []
-    for (process, log), folder in zip(processes, folders):
-        if process.wait() != 0:
-            failed.append(folder.name)
-        log.close()
-    for folder in folders:
-        text = (folder / "run.log").read_text(errors="replace")
-        if any(line.lstrip().startswith("Error") for line in text.splitlines()):
-            failed.append(f"{folder.name} (error in log)")
-    if failed:
-        raise measure.MeasureError(f"ngspice failed in {', '.join(failed)}")
-    return folders
+    return measure.run_side_by_side(
+        (pathlib.Path(run_dir) / f"run{index}", deck_text(codes, header, netlist, offset, devices))
+        for index, (codes, offset) in enumerate(RUNS))
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,6 @@
 
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -39,9 +38,9 @@ class PieceError(Exception):
 
 def record():
     """Tone samples of the whole record, tone frequency and Vpp, conversion cycles."""
-    values = {}
-    for name in ("samples", "tone_frequency", "tone_vpp", "conversion_cycles"):
-        values[name] = float(decks.parameter(DECK.read_text().splitlines(), name))
+    lines = DECK.read_text().splitlines()
+    values = {name: float(decks.parameter(lines, name))
+              for name in ("samples", "tone_frequency", "tone_vpp", "conversion_cycles")}
     if values["samples"] % PIECES:
         raise PieceError(f"{values['samples']:g} samples do not split into {PIECES} pieces")
     return values
@@ -73,27 +72,11 @@ def piece_deck(header, netlist, tone_delay, samples):
 def simulate(folder, header, netlist, values, conversion):
     """Every piece's deck, run side by side; the pieces' folders."""
     per_piece = int(values["samples"]) // PIECES
-    folders, processes = [], []
-    for piece in range(PIECES):
-        where = folder / f"piece{piece}"
-        where.mkdir(parents=True, exist_ok=True)
-        tone_delay = delay(piece, per_piece, conversion, values["tone_frequency"])
-        (where / "run.sp").write_text(piece_deck(header, netlist, tone_delay, per_piece + LEAD))
-        log = open(where / "run.log", "w")
-        processes.append((subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                           stderr=subprocess.STDOUT), log))
-        folders.append(where)
-    failed = []
-    for (process, log), where in zip(processes, folders):
-        if process.wait() != 0:
-            failed.append(where.name)
-        log.close()
-        text = (where / "run.log").read_text(errors="replace")
-        if any(line.lstrip().startswith("Error") for line in text.splitlines()):
-            failed.append(f"{where.name} (error in its log)")
-    if failed:
-        raise PieceError(f"ngspice failed in {', '.join(failed)}")
-    return folders
+    return measure.run_side_by_side(
+        (folder / f"piece{piece}",
+         piece_deck(header, netlist, delay(piece, per_piece, conversion, values["tone_frequency"]),
+                    per_piece + LEAD))
+        for piece in range(PIECES))
 
 
 # ------------------------------------------------------------------------------
@@ -106,11 +89,10 @@ def figures(folders, values, conversion, vref, vdd, cells):
     per_piece = int(values["samples"]) // PIECES
     devices = measure.switch_devices(cells)
     names = sorted(set(TRACES + measure.switch_traces(devices)))
+    parameters = {"vref": vref, "vdd": vdd}
     instants, held, source, worst = [], [], [], {}
     for piece, where in enumerate(folders):
         time, waves = measure.read_raw(where / "track.raw", names)
-        parameters = {"samples": per_piece + LEAD, "tone_vpp": values["tone_vpp"],
-                      "tone_frequency": values["tone_frequency"], "vref": vref, "vdd": vdd}
         edges, static_gain, times, held_values, inputs = measure.held_samples(time, waves, per_piece + LEAD,
                                                                     values["tone_vpp"])
         instants.append(times[LEAD:] + (piece * per_piece - LEAD) * conversion)
@@ -125,7 +107,7 @@ def figures(folders, values, conversion, vref, vdd, cells):
         raise PieceError("the pieces' tone samples do not make the record")
     _, gain, residual = measure.tone_gain(instants, held, source, values["tone_vpp"], values["tone_frequency"])
     result = tran.timing_figures(measure.read_log(folders[0] / "run.log"))
-    result.update({"gain_error_pct": 100 * (gain - 1), "harm_mv": 1e3 * np.sqrt(np.mean(residual ** 2))})
+    result.update(tran.tone_figures(gain, residual))
     result.update(worst)
     return result
 

@@ -38,9 +38,14 @@ def track_figures(time, waves, parameters):
     """Gain error (%), harmonics (mV rms), step settling (LSB) and top-plate excursion (V)."""
     edges, static_gain, _, _, gain, residual = measure.held_tone(
         time, waves, parameters["samples"], parameters["tone_vpp"], parameters["tone_frequency"])
-    figures = {"gain_error_pct": 100 * (gain - 1), "harm_mv": 1e3 * np.sqrt(np.mean(residual ** 2))}
+    figures = tone_figures(gain, residual)
     figures.update(step_figures(time, waves, edges, static_gain, parameters))
     return figures
+
+
+def tone_figures(gain, residual):
+    """Gain error (%) and harmonics (mV rms) of a fitted held tone."""
+    return {"gain_error_pct": 100 * (gain - 1), "harm_mv": 1e3 * np.sqrt(np.mean(residual ** 2))}
 
 
 def step_figures(time, waves, edges, static_gain, parameters):
