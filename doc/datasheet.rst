@@ -157,8 +157,8 @@ of drive, so the first conversion after CAL_DONE tracks like every later one.
 Every figure of this datasheet is taken at the conditions below, which are the corner parameters that
 every bench reads. The converter's transient figures are taken with reltol 1e-4 and a 2 ns step cap. At
 ngspice's default reltol of 1e-3 the truncation error flips the comparator's decisions by several LSB, so
-a simulation of these netlists needs reltol 1e-4 or less (design failure note on comparator decisions in
-the converter transient, section 1).
+a simulation of these netlists at that step cap needs reltol 1e-4 or less (design failure note on
+comparator decisions in the converter transient, section 1).
 
 .. list-table::
    :header-rows: 1
