@@ -126,7 +126,9 @@ CPU-seconds, each trim sweep about 8.5 to 10.4 and each decision sequence about 
 each of the track bench's four pieces about 3.8 to 5.9 CPU-minutes (read once a minute while CI ran), on a
 machine loaded to about 11 runs on 8 cores. The run
 before it, of commit b224943 with the same figures, took 3,772 s, and the run after it, of commit 7d4fd6d
-(these documents and the pending list), 3,459 s with the same figures. signoff/pending, which CI prints, holds
+(these documents and the pending list), 3,459 s with the same figures. The runs of commits 4d16260 and
+721c7a4 (two datasheet sentences) gave the same results table row by row but took 3,755 s (451 CPU-minutes)
+and 4,613 s (586 CPU-minutes), over the hour on this machine. signoff/pending, which CI prints, holds
 the range timing. The crossings run outside CI are in doc/crossings.rst, and the datasheet is
 doc/datasheet.rst.
 
